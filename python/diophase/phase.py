@@ -54,7 +54,7 @@ def circular_mean(degrees):
     return float(np.degrees(np.angle(vector)))
 
 
-def read_columns(path, reference, output):
+def read_table(path, *columns):
     """ngspice wrdata with wr_singlescale and wr_vecnames: a header of names, then one time column."""
     path = Path(path)
     if not path.is_file():
@@ -64,7 +64,7 @@ def read_columns(path, reference, output):
     if not header or header[0].lower() != "time":
         raise MeasurementError(f"{path}: the first line is not a header of vector names starting with time")
     names = [name.lower() for name in header]
-    missing = [name for name in (reference, output) if name.lower() not in names]
+    missing = [name for name in columns if name.lower() not in names]
     if missing:
         raise MeasurementError(f"{path}: no column {', '.join(missing)} (columns: {' '.join(header)})")
     rows = []
@@ -85,7 +85,12 @@ def read_columns(path, reference, output):
         raise MeasurementError(f"{path}: a value is not finite")
     if np.any(np.diff(table[:, 0]) <= 0):
         raise MeasurementError(f"{path}: time does not rise monotonically")
-    return Waveforms(table[:, 0], table[:, names.index(reference.lower())], table[:, names.index(output.lower())])
+    return {name: table[:, names.index(name.lower())] for name in ("time",) + columns}
+
+
+def read_columns(path, reference, output):
+    table = read_table(path, reference, output)
+    return Waveforms(table["time"], table[reference], table[output])
 
 
 def crossings(time, signal, level, rising=True):

@@ -1,0 +1,44 @@
+PYTHON ?= python3
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+CONFIG := signoff/diophase.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all logic test pytest signoff rot bench clean
+
+all: logic
+
+logic: build/dp_ctrl.spice
+
+build/dp_ctrl.json: rtl/dp_ctrl.sv scripts/synth_ctrl.tcl
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -c scripts/synth_ctrl.tcl
+
+build/dp_ctrl.spice: build/dp_ctrl.json scripts/ctrl_spice.tcl
+	tclsh scripts/ctrl_spice.tcl $< $@
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+# the 32-code proof at one corner, its table and its plot
+rot: logic
+	rm -rf build/rot
+	signoff sim $(CONFIG) rot --corner $(CORNER) --out build/rot -j 1
+	sed -n '/^code /,/^rms_err_deg/p' build/rot/spec/rot/$(CORNER)/run.log
+	mkdir -p doc/plots
+	cp build/rot/spec/rot/$(CORNER)/rot.png doc/plots/rot_error_$(CORNER).png
+
+# one bench at one corner while designing
+bench: logic
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench_$(BENCH) -j 1
+
+clean:
+	rm -rf build

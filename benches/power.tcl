@@ -1,0 +1,27 @@
+source [file join [file dirname [info script]] lib bench.tcl]
+
+set vdd [bench::param vdd]
+lassign [bench::search_ictl [bench::param f_op]] ictl frequency
+puts "ictl_ua = [format %.3f [expr {$ictl * 1e6}]]"
+puts "f_search_mhz = [format %.3f [expr {$frequency * 1e-6}]]"
+
+# 40 cycles averaged once the output is released
+set release 5e-9
+set start [expr {$release + 500e-9}]
+set stop [expr {$start + 40.0 / $frequency}]
+
+set deck [list [bench::header "active power at f_op into the tree load"]]
+lappend deck [bench::macro $ictl [list $release 0] {}]
+lappend deck ".save v(RDY) i(vdd)"
+lappend deck ".control" "tran 10p [format %.6g $stop]" \
+    "meas tran ready when v(RDY)=[expr {$vdd / 2}] rise=1" \
+    "meas tran supply avg i(vdd) from=[format %.6g $start] to=[format %.6g $stop]" \
+    "let power = -supply * $vdd * 1e3" \
+    {echo "t_ready_s = $&ready"} {echo "p_active_mw = $&power"} ".endc"
+set text [bench::run power [join $deck \n]]
+
+set found [bench::figures $text {t_ready_s p_active_mw}]
+if {[dict get $found t_ready_s] > $start} {
+    bench::fail "RDY rose at [dict get $found t_ready_s] s, after the averaging starts at $start s"
+}
+puts "p_active_mw = [format %.4f [dict get $found p_active_mw]]"

@@ -1,0 +1,35 @@
+source [file join [file dirname [info script]] lib bench.tcl]
+
+set vdd [bench::param vdd]
+lassign [bench::search_ictl [bench::param f_op]] ictl frequency
+puts "ictl_ua = [format %.3f [expr {$ictl * 1e6}]]"
+puts "f_search_mhz = [format %.3f [expr {$frequency * 1e-6}]]"
+
+# release at 5 ns, code 0 from the start; the sweep begins once the hold is surely over
+set release 5e-9
+set start [expr {$release + 500e-9}]
+set step [expr {10.0 / $frequency}]
+set stop [expr {$start + 32 * $step + 1e-9}]
+set codes {}
+for {set code 0} {$code < 32} {incr code} {
+    lappend codes [expr {$start + $code * $step}] $code
+}
+
+set deck [list [bench::header "32 codes at f_op, whole circuit with the logic"]]
+lappend deck [bench::macro $ictl [list $release 0] $codes]
+lappend deck ".save v(xdut.P0) v(xdut.N0) v(OUT) v(RDY)"
+lappend deck ".control" "tran 10p [format %.6g $stop]" \
+    "meas tran ready when v(RDY)=[expr {$vdd / 2}] rise=1" \
+    {echo "t_ready_s = $&ready"} \
+    "let i_tap = v(xdut.P0) - v(xdut.N0)" "let out = v(OUT)" \
+    "set wr_singlescale" "set wr_vecnames" "wrdata rot.dat i_tap out" ".endc"
+set text [bench::run rot [join $deck \n]]
+
+set ready [dict get [bench::figures $text t_ready_s] t_ready_s]
+if {$ready > $start} {
+    bench::fail "RDY rose at [format %.4g $ready] s, after the sweep's start at [format %.4g $start] s"
+}
+puts "t_ready_ns = [format %.3f [expr {($ready - $release) * 1e9}]]"
+
+puts [bench::python diophase.phase [file join [bench::dir] rot.dat] --start $start --step $step --vdd $vdd \
+    --table --plot [file join [bench::dir] rot.png] --title "phase error against code, $::env(SIGNOFF_CORNER), schematic"]
