@@ -3,9 +3,7 @@ source [file join [file dirname [info script]] lib bench.tcl]
 # the top of the tuning range
 set f_max 3.0e8
 set vdd [bench::param vdd]
-lassign [bench::search_ictl $f_max] ictl frequency
-puts "ictl_ua = [format %.3f [expr {$ictl * 1e6}]]"
-puts "f_search_mhz = [format %.3f [expr {$frequency * 1e-6}]]"
+lassign [bench::operating_point $f_max] ictl frequency
 
 # PH swaps between 0 and 16 every 5 cycles through the hold, which must neither shorten the
 # count nor cut the first pulse; then codes 0 and 4 for 20 cycles each
@@ -23,9 +21,9 @@ set stop [expr {$start + 40 * $cycle + 1e-9}]
 
 set deck [list [bench::header "whole circuit at the top of the tuning range, PH moving through the hold"]]
 lappend deck [bench::macro $ictl [list $release 0] $codes]
-lappend deck ".save v(xdut.P0) v(xdut.N0) v(OUT) v(RDY)"
-lappend deck ".control" "tran 10p [format %.6g $stop]" \
-    "let i_tap = v(xdut.P0) - v(xdut.N0)" "let out = v(OUT)" "let rdy = v(RDY)" \
+lappend deck ".save v(xdut.xcore.P0) v(xdut.xcore.N0) v(OUT) v(RDY)"
+lappend deck ".control" [bench::tran $stop] \
+    "let i_tap = v(xdut.xcore.P0) - v(xdut.xcore.N0)" "let out = v(OUT)" "let rdy = v(RDY)" \
     "set wr_singlescale" "set wr_vecnames" "wrdata fmax.dat i_tap out rdy" ".endc"
 bench::run fmax [join $deck \n]
 

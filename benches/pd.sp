@@ -1,8 +1,8 @@
 power-down current of the macro, logic included, bench currents excluded
 .include $ROOT/circuits/dp_top.spice
 
-* control current for about f_op at typical
-.param ictl_run = 70u
+* control current for f_op at tt, from the search of the rot bench
+.param ictl_run = 79.8u
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -33,7 +33,7 @@ ctree TREE 0 {c_tree}
 
 .save i(vdd)
 .control
-tran 20p 2.21u
+tran 100p 2.21u
 meas tran sleeping avg i(vdd) from=1.705u to=2.205u
 let i_pd_ua = -sleeping * 1e6
 echo "i_pd_ua = $&i_pd_ua"

@@ -1,9 +1,7 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 
 set vdd [bench::param vdd]
-lassign [bench::search_ictl [bench::param f_op]] ictl frequency
-puts "ictl_ua = [format %.3f [expr {$ictl * 1e6}]]"
-puts "f_search_mhz = [format %.3f [expr {$frequency * 1e-6}]]"
+lassign [bench::operating_point [bench::param f_op]] ictl frequency
 
 # 40 cycles averaged once the output is released
 set release 5e-9
@@ -13,7 +11,7 @@ set stop [expr {$start + 40.0 / $frequency}]
 set deck [list [bench::header "active power at f_op into the tree load"]]
 lappend deck [bench::macro $ictl [list $release 0] {}]
 lappend deck ".save v(RDY) i(vdd)"
-lappend deck ".control" "tran 10p [format %.6g $stop]" \
+lappend deck ".control" [bench::tran $stop] \
     "meas tran ready when v(RDY)=[expr {$vdd / 2}] rise=1" \
     "meas tran supply avg i(vdd) from=[format %.6g $start] to=[format %.6g $stop]" \
     "let power = -supply * $vdd * 1e3" \

@@ -1,9 +1,7 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 
 set vdd [bench::param vdd]
-lassign [bench::search_ictl [bench::param f_op]] ictl frequency
-puts "ictl_ua = [format %.3f [expr {$ictl * 1e6}]]"
-puts "f_search_mhz = [format %.3f [expr {$frequency * 1e-6}]]"
+lassign [bench::operating_point [bench::param f_op]] ictl frequency
 
 # release at 5 ns, code 0 from the start; the sweep begins once the hold is surely over
 set release 5e-9
@@ -17,11 +15,11 @@ for {set code 0} {$code < 32} {incr code} {
 
 set deck [list [bench::header "32 codes at f_op, whole circuit with the logic"]]
 lappend deck [bench::macro $ictl [list $release 0] $codes]
-lappend deck ".save v(xdut.P0) v(xdut.N0) v(OUT) v(RDY)"
-lappend deck ".control" "tran 10p [format %.6g $stop]" \
+lappend deck ".save v(xdut.xcore.P0) v(xdut.xcore.N0) v(OUT) v(RDY)"
+lappend deck ".control" [bench::tran $stop] \
     "meas tran ready when v(RDY)=[expr {$vdd / 2}] rise=1" \
     {echo "t_ready_s = $&ready"} \
-    "let i_tap = v(xdut.P0) - v(xdut.N0)" "let out = v(OUT)" \
+    "let i_tap = v(xdut.xcore.P0) - v(xdut.xcore.N0)" "let out = v(OUT)" \
     "set wr_singlescale" "set wr_vecnames" "wrdata rot.dat i_tap out" ".endc"
 set text [bench::run rot [join $deck \n]]
 

@@ -1,9 +1,7 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 
 set vdd [bench::param vdd]
-lassign [bench::search_ictl [bench::param f_slow]] ictl frequency
-puts "ictl_ua = [format %.3f [expr {$ictl * 1e6}]]"
-puts "f_search_mhz = [format %.3f [expr {$frequency * 1e-6}]]"
+lassign [bench::operating_point [bench::param f_slow]] ictl frequency
 
 # asleep from the operating point, released at 20 ns; the last 20 cycles give the settled phase
 set release 20e-9
@@ -11,9 +9,9 @@ set stop [expr {$release + 1100e-9}]
 
 set deck [list [bench::header "wake-up from sleep at f_slow, whole circuit with the logic"]]
 lappend deck [bench::macro $ictl [list $release 0] {}]
-lappend deck ".save v(xdut.P0) v(xdut.N0) v(OUT) v(RDY) v(xdut.VBN_W)"
-lappend deck ".control" "tran 10p [format %.6g $stop]" \
-    "let i_tap = v(xdut.P0) - v(xdut.N0)" "let out = v(OUT)" "let rdy = v(RDY)" "let vbn_w = v(xdut.VBN_W)" \
+lappend deck ".save v(xdut.xcore.P0) v(xdut.xcore.N0) v(OUT) v(RDY) v(xdut.xcore.VBN_W)"
+lappend deck ".control" [bench::tran $stop] \
+    "let i_tap = v(xdut.xcore.P0) - v(xdut.xcore.N0)" "let out = v(OUT)" "let rdy = v(RDY)" "let vbn_w = v(xdut.xcore.VBN_W)" \
     "set wr_singlescale" "set wr_vecnames" "wrdata wake.dat i_tap out rdy vbn_w" ".endc"
 bench::run wake [join $deck \n]
 

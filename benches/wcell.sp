@@ -12,15 +12,16 @@ wcell: one weighting cell, fundamental phase and gain against gain code
 * supply
 VDD vdd 0 {vdd}
 
-* bias, bench only until dp_bias lands: pfet mirror into the 2/0.5 tail diode, VB_IN from a divider
-IREF iref_d 0 {iref}
-XMR1 iref_d iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR2 vbn_w iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD vbn_w vbn_w 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCW vbn_w 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XRVT vdd vb_in 0 sky130_fd_pr__res_high_po_1p41 l=22
-XRVB vb_in 0 0 sky130_fd_pr__res_high_po_1p41 l=64
-XCVB vb_in 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* bias from dp_bias, pins fed by pfet mirrors on VDD
+IREFS iref_d 0 {iref}
+XMRR1 iref_d iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRR2 iref_pin iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CIREF iref_pin 0 1p
+ICTLS ictl_d 0 {ictl_lo}
+XMRC1 ictl_d ictl_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRC2 ictl_pin ictl_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CICTL ictl_pin 0 1p
+xbias vdd 0 ictl_pin iref_pin pd vbn_r vbn_w vb_in dp_bias
 
 * stage 0 drive, a sine through the ring's output resistance into a ring-like node
 VSP src_p 0 SIN({tap_cm} {tap_amp} {f_op} 0 0 0)
@@ -90,10 +91,10 @@ XGPN vdd lim_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 .control
 let nper = 8
 let tper = 1/fop
-let tstep = tper/400
-let tsettle = 60e-9
+let tstep = tper/200
+let tsettle = 8*tper
 let tstop = tsettle + nper*tper
-let npts = nper*400
+let npts = nper*200
 let codes = vector(13) + 3
 let phase = vector(13)*0
 let gain = vector(13)*0

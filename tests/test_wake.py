@@ -66,23 +66,40 @@ def test_an_output_that_never_settles_fails():
         wake.wake_time(time, reference, output, RELEASE, VDD)
 
 
-def test_a_runt_pulse_is_not_counted():
+def test_a_runt_pulse_is_a_missed_cycle():
     time = np.arange(0.0, 50e-9, STEP)
-    signal = square(time, 0.0, 0.0)
-    runt = (time > 12e-9) & (time < 18e-9)
+    reference = 0.4 * np.sin(2 * math.pi * FREQUENCY * time)
+    signal = square(time, 0.0, 120.0)
+    assert wake.missed_cycles(time, reference, signal, VDD, 1e-9, 49e-9) == 0
+    # one whole high phase, 11.67 to 14.17 ns, reaches only 60 % of the supply
+    runt = (time > 11.5e-9) & (time < 14.5e-9)
     signal = np.where(runt, np.minimum(signal, 0.6 * VDD), signal)
-    whole = wake.full_swing_pulses(time, square(time, 0.0, 0.0), VDD, 1e-9, 49e-9)
-    assert whole == 9
-    assert wake.full_swing_pulses(time, signal, VDD, 1e-9, 49e-9) == whole - 1
+    assert wake.missed_cycles(time, reference, signal, VDD, 1e-9, 49e-9) == 1
+
+
+@pytest.mark.parametrize("lag_deg", [10.0, 120.0, 250.0, 350.0])
+def test_window_edges_do_not_count_as_missed(lag_deg):
+    # any lag of the output puts a rise near one end of the window, which must not read as a lost pulse
+    time = np.arange(0.0, 60e-9, STEP)
+    reference = 0.4 * np.sin(2 * math.pi * FREQUENCY * time)
+    signal = square(time, 0.0, lag_deg)
+    assert wake.missed_cycles(time, reference, signal, VDD, 3.3e-9, 57.1e-9) == 0
+
+
+def test_a_clock_at_half_rate_misses_every_other_cycle():
+    time = np.arange(0.0, 60e-9, STEP)
+    reference = 0.4 * np.sin(2 * math.pi * FREQUENCY * time)
+    slow = np.where(((FREQUENCY / 2 * time) % 1.0) < 0.5, VDD, 0.0)
+    assert wake.missed_cycles(time, reference, slow, VDD, 1e-9, 59e-9) == 5
 
 
 def test_cli_prints_hold_and_first_pulse(tmp_path, capsys):
     time = np.arange(0.0, 500e-9, STEP)
     reference = 0.4 * np.sin(2 * math.pi * FREQUENCY * time)
     ready_time = RELEASE + 64.5 / FREQUENCY
-    output = square(time, ready_time, 0.0)
+    output = square(time, ready_time, 300.0)
     # cut the first pulse to a third of a cycle, as an enable falling early would
-    first_rise = math.ceil(ready_time * FREQUENCY) / FREQUENCY
+    first_rise = (math.ceil(ready_time * FREQUENCY - 5 / 6) + 5 / 6) / FREQUENCY
     cut = (time >= first_rise + 1 / (3 * FREQUENCY)) & (time < first_rise + 0.5 / FREQUENCY)
     output = np.where(cut, 0.0, output)
     ready = np.where(time > ready_time, VDD, 0.0)

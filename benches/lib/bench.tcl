@@ -31,6 +31,7 @@ proc bench::header {title} {
     lappend lines ".include [env SIGNOFF_HEADER]"
     lappend lines ".include [env SIGNOFF_NETLIST]"
     lappend lines ".include $root/circuits/dp_top.spice"
+    lappend lines ".option trtol=3"
     lappend lines "vdd VDD 0 {vdd}" "vss VSS 0 0"
     # bench sources hang on their own supply, so VDD's current is the macro's alone
     lappend lines "vbench VDDB 0 {vdd}"
@@ -62,6 +63,13 @@ proc bench::logic_input {pin initial levels} {
     return [join [list "v${pin}_drive ${pin}_drive 0 pwl([join $points " "])" "r${pin}_drive ${pin}_drive $pin 1k"] \n]
 }
 
+# ngspice takes the print step as its largest step, so a 100 ps print step leaves the step to its error control.
+# Its default truncation tolerance (7) then puts OUT's 60 ps edge 2 to 3 deg off. At 3 every code's phase lies
+# within 0.3 deg of a run with a 25 ps step, at 60 % of that run's time.
+proc bench::tran {stop} {
+    return "tran 100p [format %.6g $stop]"
+}
+
 proc bench::tree_load {} {
     return "rtree OUT TREE {r_tree}\nctree TREE 0 {c_tree}"
 }
@@ -76,8 +84,6 @@ proc bench::spiceinit {} {
 }
 
 proc bench::run {name text} {
-    variable runs
-    incr runs
     spiceinit
     set deck [file join [dir] $name.sp]
     set out [open $deck w]
@@ -126,29 +132,18 @@ proc bench::python {args} {
     return $output
 }
 
-# bias, ring and array with the limiter as their load; code 0, output gated off
+# the analog chain without the logic at code 0, output gated off
 proc bench::ring_deck {ictl} {
     set lines [list [header "ring frequency at ICTL = $ictl"]]
     lappend lines [current_source ictl ICTL $ictl] [current_source iref IREF {iref}]
     lappend lines [logic_input PD 1 {5e-9 0}]
-    lappend lines "xbias VDD VSS ICTL IREF PD VBN_R VBN_W VB_IN dp_bias"
-    lappend lines "xring VDD VSS VBN_R PD P0 N0 P1 N1 P2 N2 P3 N3 dp_ring"
-    lappend lines "xarray VDD VSS P0 N0 P1 N1 P2 N2 P3 N3 VBN_W VB_IN [gate_lines GI] [gate_lines GQ] SUM_P SUM_N dp_warray"
-    lappend lines "xdeci VDD VSS PD VSS VDD VDD VDD VDD [gate_lines GI] dp_wdec"
-    lappend lines "xdecq VDD VSS PD VSS VSS VSS VSS VSS [gate_lines GQ] dp_wdec"
-    lappend lines "xlim VDD VSS SUM_P SUM_N PD VSS CLK_INT OUT dp_lim"
+    lappend lines "xcore VDD VSS ICTL IREF PD VSS VSS VDD VDD VDD VDD VSS VSS VSS VSS VSS CLK_INT OUT dp_core"
     lappend lines [tree_load]
-    lappend lines ".save v(P0) v(N0)"
-    lappend lines ".control" "tran 20p 340n" \
-        "meas tran span trig v(P0,N0) val=0 td=200n rise=1 targ v(P0,N0) val=0 td=200n rise=21" \
+    lappend lines ".save v(xcore.P0) v(xcore.N0)"
+    lappend lines ".control" [tran 340e-9] "let i_tap = v(xcore.P0) - v(xcore.N0)" \
+        "meas tran span trig i_tap val=0 td=200n rise=1 targ i_tap val=0 td=200n rise=21" \
         "let frequency = 20 / span" {echo "frequency_hz = $&frequency"} ".endc"
     return [join $lines \n]
-}
-
-proc bench::gate_lines {prefix} {
-    set names {}
-    for {set bit 11} {$bit >= 0} {incr bit -1} { lappend names $prefix$bit }
-    return [join $names " "]
 }
 
 proc bench::ring_frequency {ictl} {
@@ -194,4 +189,12 @@ proc bench::macro {ictl pd_levels phase_levels} {
     lappend lines "xdut VDD VSS ICTL IREF PD PH4 PH3 PH2 PH1 PH0 OUT RDY dp_top"
     lappend lines [tree_load]
     return [join $lines \n]
+}
+
+# control current for a frequency, printed with what the search reached
+proc bench::operating_point {target} {
+    lassign [search_ictl $target] ictl frequency
+    puts "ictl_ua = [format %.3f [expr {$ictl * 1e6}]]"
+    puts "f_search_mhz = [format %.3f [expr {$frequency * 1e-6}]]"
+    return [list $ictl $frequency]
 }

@@ -40,17 +40,29 @@ def first_time(time, signal, level, after, rising=True):
     return float(edges[0])
 
 
-def full_swing_pulses(time, signal, vdd, start, stop):
-    """Rises past 90 % of the supply that follow a fall below 10 %, within the window."""
-    window = (time >= start) & (time <= stop)
-    count, low = 0, False
-    for value in signal[window]:
-        if value < 0.1 * vdd:
-            low = True
-        elif value > 0.9 * vdd and low:
-            count += 1
-            low = False
-    return count
+def full_swing_rises(time, signal, vdd, after):
+    """Rising crossings of 90 % of the supply that follow a fall below 10 %."""
+    rises = crossings(time, signal, 0.9 * vdd, True)
+    falls = crossings(time, signal, 0.1 * vdd, False)
+    low = float(np.interp(after, time, signal)) < 0.1 * vdd
+    found, last = [], after
+    for rise in rises[rises > after]:
+        if low or np.any((falls > last) & (falls < rise)):
+            found.append(float(rise))
+        low = False
+        last = rise
+    return np.array(found)
+
+
+def missed_cycles(time, reference, output, vdd, start, stop):
+    """Reference cycles within the window that do not hold exactly one full-swing output rise."""
+    edges = crossings(time, reference, 0.0, True)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 2:
+        raise MeasurementError(f"no whole reference cycle in the window {start:.4g} to {stop:.4g} s")
+    rises = full_swing_rises(time, output, vdd, edges[0])
+    counts = [np.sum((rises >= edges[k]) & (rises < edges[k + 1])) for k in range(len(edges) - 1)]
+    return int(np.sum(np.array(counts) != 1))
 
 
 def high_times(time, signal, level, start):
@@ -96,7 +108,7 @@ def main(argv=None):
     parser.add_argument("--wake", action="store_true", help="also print the wake-up time")
     parser.add_argument("--bias", help="column of a bias line whose settling time to print")
     parser.add_argument("--windows", nargs="*", type=float, default=[],
-                        help="start and stop pairs, s, in which OUT must pulse once per reference cycle")
+                        help="start and stop pairs, s, in which OUT must rise at full swing once per reference cycle")
     args = parser.parse_args(argv)
     try:
         table = read_table(args.data, args.reference, args.output, args.ready, *([args.bias] if args.bias else []))
@@ -112,10 +124,7 @@ def main(argv=None):
             raise MeasurementError("--windows takes pairs of start and stop times")
         deficit = 0
         for start, stop in zip(args.windows[0::2], args.windows[1::2]):
-            cycles = int(np.sum((reference_edges > start) & (reference_edges <= stop)))
-            if cycles == 0:
-                raise MeasurementError(f"no reference cycle in the window {start:.4g} to {stop:.4g} s")
-            deficit = max(deficit, abs(cycles - full_swing_pulses(time, output, args.vdd, start, stop)))
+            deficit += missed_cycles(time, reference, output, args.vdd, start, stop)
         if args.wake:
             wake, settled, cycle = wake_time(time, reference, output, args.release, args.vdd)
         ring = start_time(time, reference, args.release)

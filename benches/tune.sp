@@ -1,0 +1,107 @@
+ring tuning range, bias and ring with the array's tap load, ICTL at ictl_lo and ictl_hi side by side
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vbench VDDB 0 {vdd}
+vring VDDR 0 {vdd}
+
+* control currents, pmos mirrors on the bench supply
+ilo lo_diode 0 dc {ictl_lo}
+xmlo_diode lo_diode lo_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmlo_out ICTL_LO lo_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+clo_pin ICTL_LO 0 1p
+ihi hi_diode 0 dc {ictl_hi}
+xmhi_diode hi_diode hi_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmhi_out ICTL_HI hi_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+chi_pin ICTL_HI 0 1p
+
+* reference currents
+iref ref_diode 0 dc {2*iref}
+xmref_diode ref_diode ref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmref_lo IREF_LO ref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cref_lo IREF_LO 0 1p
+xmref_hi IREF_HI ref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cref_hi IREF_HI 0 1p
+
+* released at 5 ns through 1 kohm
+vpd pd_drive 0 pwl(0 {vdd} 4.95n {vdd} 5.05n 0)
+rpd pd_drive PD 1k
+
+* low control current
+xbias_lo VDD VSS ICTL_LO IREF_LO PD VBN_R_LO VBN_W_LO VB_IN_LO dp_bias
+xlo VDD VSS VBN_R_LO PD P0L N0L P1L N1L P2L N2L P3L N3L dp_ring
+xload_lo0 VDD VSS P0L N0L VBN_W_LO VB_IN_LO tap_load
+xload_lo1 VDD VSS P1L N1L VBN_W_LO VB_IN_LO tap_load
+xload_lo2 VDD VSS P2L N2L VBN_W_LO VB_IN_LO tap_load
+xload_lo3 VDD VSS P3L N3L VBN_W_LO VB_IN_LO tap_load
+
+* high control current
+xbias_hi VDD VSS ICTL_HI IREF_HI PD VBN_R_HI VBN_W_HI VB_IN_HI dp_bias
+xhi VDDR VSS VBN_R_HI PD P0H N0H P1H N1H P2H N2H P3H N3H dp_ring
+xload_hi0 VDD VSS P0H N0H VBN_W_HI VB_IN_HI tap_load
+xload_hi1 VDD VSS P1H N1H VBN_W_HI VB_IN_HI tap_load
+xload_hi2 VDD VSS P2H N2H VBN_W_HI VB_IN_HI tap_load
+xload_hi3 VDD VSS P3H N3H VBN_W_HI VB_IN_HI tap_load
+
+* stand-in for one stage's share of dp_warray: divider, gate bias and a dummy pair on its tail
+.subckt tap_load VDD VSS P N VBN_W VB_IN
+xct_p P GP sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcb_p GP VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+xr_p VB_IN GP VSS sky130_fd_pr__res_high_po_0p35 l=50
+xct_n N GN sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcb_n GN VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+xr_n VB_IN GN VSS sky130_fd_pr__res_high_po_0p35 l=50
+xm_p VDD GP TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.45 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm_n VDD GN TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.45 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm_t TAIL VBN_W VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=25 ad=14.5 as=14.5 pd=114.5 ps=114.5
+* wire to the array, 60 um at 0.1 fF/um
+cw_p P VSS 6f
+cw_n N VSS 6f
+.ends tap_load
+
+.save i(vring) v(P0L) v(N0L) v(P0H) v(N0H) v(P2H) v(N2H) v(ICTL_HI)
++ v(xhi.T0) v(xhi.T1) v(xhi.T2) v(xhi.T3)
+
+.control
+tran 20p 330n
+let i_lo = v(P0L)-v(N0L)
+let i_hi = v(P0H)-v(N0H)
+let q_hi = v(P2H)-v(N2H)
+
+* frequency over four periods after 200 ns
+meas tran per_lo trig i_lo val=0 rise=1 td=200n targ i_lo val=0 rise=5 td=200n
+meas tran per_hi trig i_hi val=0 rise=1 td=200n targ i_hi val=0 rise=5 td=200n
+let f_low_mhz = 4/per_lo/1e6
+let f_high_mhz = 4/per_hi/1e6
+print f_low_mhz f_high_mhz
+
+* pin and tail headroom at the high current
+meas tran v_ictl_hi_v avg v(ICTL_HI) from=200n to=330n
+meas tran vds0 min v(xhi.T0) from=200n to=330n
+meas tran vds1 min v(xhi.T1) from=200n to=330n
+meas tran vds2 min v(xhi.T2) from=200n to=330n
+meas tran vds3 min v(xhi.T3) from=200n to=330n
+let tail_vds_min_v = vds0
+if vds1 < tail_vds_min_v
+  let tail_vds_min_v = vds1
+end
+if vds2 < tail_vds_min_v
+  let tail_vds_min_v = vds2
+end
+if vds3 < tail_vds_min_v
+  let tail_vds_min_v = vds3
+end
+print tail_vds_min_v
+meas tran i_ring avg i(vring) from=200n to=330n
+let i_ring_hi_ma = -i_ring*1e3
+print i_ring_hi_ma
+
+* quadrature of the taps at the high current
+meas tran t_i when i_hi=0 rise=1 td=250n
+meas tran t_q when q_hi=0 rise=1 td=250n
+let lag = 360*(t_q-t_i)/(per_hi/4)
+let iq_skew_hi_deg = lag - 360*floor(lag/360) - 90
+print iq_skew_hi_deg
+.endc
+
+.end
