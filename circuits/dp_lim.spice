@@ -1,44 +1,56 @@
-.subckt dp_lim VDD VSS SUM_P SUM_N PD EN CLK_INT OUT
+.subckt dp_lim_core VDD VSS SUM_P SUM_N PD EN CLK_INT OUT BIAS TAIL
+* power-down control
+xmpdp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum, drives only switch gates
+xmpdn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
 
-* sleep control
-XMipd_p PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMipd_n PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* ac coupling, inputs at the stage's own bias point
-XCI_p SUM_P in_p sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7  $ 150 fF, 15 MHz corner with the bias resistor
-XCI_n SUM_N in_n sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7  $ matched to its partner
-XRI_p bias in_p VSS sky130_fd_pr__res_high_po_0p35 l=80  $ about 73 kohm
-XRI_n bias in_n VSS sky130_fd_pr__res_high_po_0p35 l=80  $ matched to its partner
+* input coupling and bias
+xcp SUM_P INP sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7  $ about 150 fF, three times the pair gates so 70 % of the swing arrives
+xcn SUM_N INN sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7  $ matches xcp
+xrp INP TAIL VSS sky130_fd_pr__res_high_po_0p35 l=86  $ about 80 kohm, high-pass corner near 10 MHz
+xrn INN TAIL VSS sky130_fd_pr__res_high_po_0p35 l=86  $ matches xrp
 
 * self-biased complementary stage
-XMp_t top bias VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ tail, gate on the self-bias node
-XMp_a bias in_p top VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ pair, twice the nmos width for equal drive
-XMp_b stage in_n top VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMn_a bias in_p bottom VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ pair
-XMn_b stage in_n bottom VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMn_t bottom bias sw VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ tail
-XMn_s sw PDB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ sleep switch, small drop
-* In sleep the switch opens the stack and the clamps park both drain nodes high.
-XMc_b bias PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamp
-XMc_s stage PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamp, CLK_INT low in sleep
+xmtp PT TAIL VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ four times the nmos tail, the pmos is far weaker at ss_cold
+xmbp BIAS INN PT VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 4:1 to the nmos so the halves balance near threshold
+xmop X INP PT VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ matches mbp
+xmbn BIAS INN NT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4:1 with its pmos partner
+xmon X INP NT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches mbn
+xmtn NT TAIL NS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ twice a pair device, triode at its self-bias point
+xmsw NS PDB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ as wide as the tail so its drop stays near 10 mV
+
+* sleep clamps
+xmct TAIL PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ carries no current, only parks the line
+xmcx X PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ carries no current, parks X high so CLK_INT is low
 
 * restoring inverter
-XMr1_p CLK_INT stage VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the logic's clock net, about 15 clock pins
-XMr1_n CLK_INT stage VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* X is ac-coupled and re-biased at the stage's own bias point, so the inverter slices X at its mean and
+* the duty no longer depends on the trip point of a plain inverter at each corner.
+xcr X Y sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ about 70 fF, eight times the inverter gate
+xrr Y TAIL VSS sky130_fd_pr__res_high_po_0p35 l=170  $ about 160 kohm from the self-bias point
+xmrp CLK_INT Y VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 50 fF of clock pins and wire
+xmrn CLK_INT Y VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2:1 puts the trip at the stage's bias point across corners
 
-* output gate and tapered driver
-XMg_a gated CLK_INT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ nand2
-XMg_b gated EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMg_c gated CLK_INT g_m VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMg_d g_m EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd1_p d1 gated VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ taper of about 4
-XMd1_n d1 gated VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd2_p d2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.6 ps=30.6
-XMd2_n d2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.17 as=2.17 pd=15.6 ps=15.6
-XMd3_p OUT d2 VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=121 ps=121  $ drives the 1 pF tree at 300 MHz
-XMd3_n OUT d2 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.6 ps=60.6
+* output gate
+xmgp1 NA CLK_INT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small, it only drives the first taper stage
+xmgp2 NA EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgn1 NA CLK_INT NM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgn2 NM EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimates at 0.1 fF/um of metal
-CW_clk CLK_INT VSS 5f
-CW_out OUT VSS 10f
-.ends dp_lim
+* tapered driver
+xmdp1 D1 NA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ taper of three
+xmdn1 D1 NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdp2 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.18 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ taper of three
+xmdn2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdp3 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8 w=35 l=0.18 ad=10.15 as=10.15 pd=70.58 ps=70.58  $ about 100 ohm into the tree, trimmed for duty
+xmdn3 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ matches the pull-up
+
+* wire estimates at 0.1 fF per um of metal
+cwx X VSS 2f  $ 20 um
+cwclk CLK_INT VSS 5f  $ 50 um to the pin
+cwout OUT VSS 5f  $ 50 um to the pin
+.ends
+
+* the bias node is split in dp_lim_core so the loop bench can open it without copying devices
+.subckt dp_lim VDD VSS SUM_P SUM_N PD EN CLK_INT OUT
+xcore VDD VSS SUM_P SUM_N PD EN CLK_INT OUT BIAS BIAS dp_lim_core
+.ends
