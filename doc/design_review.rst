@@ -1,0 +1,159 @@
+Design review
+=============
+
+This table keeps the faults found in the plan before any circuit was drawn (R1 to R13) and the three cases of the
+second review of the plan (C1 to C3). Each row gives the failing case, its severity, the fix that is in the design,
+and the bench or test that covers it. The last column says whether that bench has run, where and with what result.
+Every run named here is a schematic run of this revision, one bench at one corner. A bench that has not run covers
+nothing so far, and its row stays open.
+
+Severity is one of: breaks a row of the specification (*breaks*), leaves a row without margin (*risk*), or corrupts
+a measurement (*measurement*).
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 18 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covering test or run
+     - Run so far
+   * - R1
+     - A raw ring tap switches an NMOS pair hard, so the cell currents are nearly square and one summing pole
+       leaves 3 to 5 deg rms of interpolation error.
+     - breaks
+     - Every tap reaches its pair through a cap_mim_m3_1 divider (60 fF over 151 fF, about 3.5:1) with the gate
+       biased at VB_IN through res_high_po, so the pair's peak input stays below its overdrive.
+     - ``wcell`` prints ``h3_dbc``; ``rot`` rows
+     - ``wcell``: -37.7, -36.2 and -39.0 dBc at tt, ss_cold and ff_hot against the -30 dBc budget.
+   * - R2
+     - A model built from AC weights cannot see the harmonic interpolation error.
+     - breaks
+     - The model is to take fundamental and 3rd-harmonic phasors from transient block runs.
+     - ``model_agreement``
+     - The model is not built (pending).
+   * - R3
+     - At ss_cold the ring crosses at about 1.0 V, and a cascoded tail under a DC-coupled pair drops out.
+     - risk
+     - AC coupling sets the pair's gate bias; single long-channel tails (50/0.5) on VBN_W.
+     - ``wcell`` prints ``tail_vds_margin_v`` against a 0.25 V target
+     - ``wcell``: 86, 58 and 117 mV of margin at tt, ss_cold and ff_hot, after the fix in the note on the array
+       tail headroom.
+   * - R4
+     - A DC-coupled limiter has no common-mode window at ss_cold, and at wake its stack carries nothing.
+     - breaks
+     - SUM_P and SUM_N are AC-coupled into ``dp_lim`` (150 fF) and re-biased at the stage's own self-bias point
+       through res_high_po.
+     - ``lstart``; ``function_corners`` and ``rms_phase_error`` at ss_cold
+     - ``lstart``: 29.6, 73.1 and 30.9 ns at tt, ss_cold and ff_hot. ``rot`` at all three corners, see the README.
+   * - R5
+     - A design on the quadrature budget fails about half of the 24-sample sets, and ring tap offsets were left out.
+     - breaks
+     - Ring pairs and loads are 20/0.15 (3 um2); array pairs 12/0.45 (5.4 um2).
+     - ``quad``
+     - ``quad``, 24 samples at tt: mean 0.85 deg, sigma 0.60 deg, so -0.99 to 2.69 deg at three sigma. The mean
+       is above the 0.5 deg systematic budget.
+   * - R6
+     - Dumped units see a larger Vds than units on the load, so their share moves from m/15.
+     - risk
+     - Common-gate units are 4/0.5 fingers.
+     - ``wcell`` prints ``gain_err_pct_m*``
+     - ``wcell``: largest gain error 0.96, 1.08 and 1.18 % at tt, ss_cold and ff_hot.
+   * - R7
+     - With 22 units on the load (codes 4, 12, 20, 28) the common-gate units have about 50 mV of headroom at
+       ss_cold, and a bench with the Q cell at m = 0 never reaches that load.
+     - risk
+     - R_L is 0.97 kohm, so the sum's trough at 22 units stays above VDD minus the units' threshold.
+     - ``wcell`` runs with the Q cell undriven at m = 7
+     - ``wcell`` at all three corners, phase span 0.34 to 0.41 deg. The sums' trough at 22 units is not printed
+       on its own yet.
+   * - R8
+     - A stacked cascoded diode leaves a host source on 1.62 V no compliance at 200 uA.
+     - breaks
+     - Each current pin is one Vgs above VSS, a low-voltage cascode biased from its own diode. Benches feed the
+       pins from a PMOS mirror output on VDD.
+     - ``tune`` prints ``v_ictl_hi_v``
+     - ``tune``: V(ICTL) at 200 uA is 0.74, 0.75 and 0.72 V at tt, ss_cold and ff_hot (-20 C). The ring tails
+       keep only 0.16 V at ss_cold against the 0.25 V budget (pending, ``ring_tail_headroom``).
+   * - R9
+     - In sleep the eight ring nodes sit at one voltage, and noiseless devices may never start.
+     - risk
+     - A 10 fF cap_mim_m3_1 from PD into P1 and an equal one from N1 to VSS kick the ring at release.
+     - ``wake`` prints ``t_ring_ns``
+     - ``wake``: the ring starts 1.12, 1.87 and 0.88 ns after release at tt, ss_cold and ff_hot.
+   * - R10
+     - A large gate line discharged in sleep recharges slowly through a 20 uA pin.
+     - risk
+     - VBN_R and VBN_W are the pins' own gate lines and are never discharged; the array sleeps by parking VB_IN
+       low.
+     - ``wake`` prints ``t_bias_ns``
+     - ``wake``: VBN_W settles within 1 % 59, 66 and 52 ns after release at tt, ss_cold and ff_hot; the wake-up
+       rows are met with 372 to 390 ns.
+   * - R11
+     - PH moving near a sampling edge can load 0 or 31 for a cycle while RDY is high.
+     - breaks
+     - PH is sampled on falling edges and loaded only when two successive samples agree.
+     - the logic's own bench with PH changing at the edge
+     - Not built (pending, ``logic_flow``). ``fmax`` moves PH through the hold on transistors, but not at an edge.
+   * - R12
+     - A phase taken as an angle falls with code while the delay rises, and codes past 360 deg swing an unwrapped
+       offset fit.
+     - measurement
+     - Every phase is a delay, errors are wrapped to +-180 deg before a circular-mean offset is removed.
+     - ``tests/test_phase.py``, the case whose offset carries codes past 360 deg
+     - Passes.
+   * - R13
+     - The benches as planned would need 36 to 43 min of CI on 8 cores.
+     - risk
+     - ``quad`` runs without the logic; the f_op search runs on bias, ring, array and limiter alone; the transients
+       take their step from ngspice's error control.
+     - CI wall time printed by ``.ci/run``
+     - One ``rot`` run takes about 15 min of one thread at tt, above the 12 min budget (pending, ``rot_cpu_time``).
+       See the note on the transient step.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 18 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covering test or run
+     - Run so far
+   * - C1
+     - No bench runs the output above 250 MHz, so a limiter that drops pulses near 300 MHz would pass every row.
+     - breaks
+     - A bench of the project's own, ``fmax``, runs the whole circuit at 300 MHz into the tree load with codes 0
+       and 4. Row ``top_frequency_pulses`` requires one full-swing OUT pulse per I-tap cycle in each code's settled
+       window.
+     - ``fmax``, every corner
+     - Holds: 0 missed cycles at tt and ff_hot, but 5 at ss_cold, where OUT stops for five cycles right after the
+       code steps from 0 to 4. Still open (pending).
+   * - C2
+     - A PH change during the wake hold can cut the first OUT pulse short and clock the counter with a runt.
+     - breaks
+     - ``dp_ctrl`` loads PH once, before the count starts, and holds the register until two cycles after EN rises.
+     - ``fmax`` swaps PH between 0 and 16 every 5 cycles through the hold. Rows ``top_frequency_first_pulse``
+       (first high time at least 0.9 of the median) and ``top_frequency_hold`` (at least 64 I-tap cycles from
+       release to RDY).
+     - ``fmax``: first pulse 0.963, 0.941 and 0.972 of the median, and 78, 93 and 77 cycles of hold, at tt,
+       ss_cold and ff_hot. Fixed.
+   * - C3
+     - EN leaves a falling-edge flop and has half a period to reach the output NAND; at 300 MHz and ss_cold it can
+       arrive after CLK_INT rises and cut the first pulse.
+     - breaks
+     - ``fmax`` releases at 300 MHz at every corner, so ``top_frequency_first_pulse`` sees a late EN on
+       transistors. The EN output constraint of the logic's flow (arrival before the next CLK_INT rise less the
+       duty error and the NAND) is to be set when the flow is built.
+     - ``fmax`` at ss_cold; the flow
+     - ``fmax`` at ss_cold releases without a cut pulse (0.941). The flow is not built (pending, ``logic_flow``),
+       so the constraint is not set.
