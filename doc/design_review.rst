@@ -137,7 +137,7 @@ Second review of the plan
        window.
      - ``fmax``, every corner
      - Holds: 0 missed cycles at tt and ff_hot, but 5 at ss_cold, where OUT stops for five cycles right after the
-       code steps from 0 to 4. Still open (pending).
+       code steps from 0 to 4 (see the note on the output lost after a code step). Still open (pending).
    * - C2
      - A PH change during the wake hold can cut the first OUT pulse short and clock the counter with a runt.
      - breaks

@@ -68,13 +68,14 @@ low R and C). No figure comes from the model or from an extracted layout.
 
 The function row at typical, the proof of this first cut, is met with a largest error of 2.81 deg. At ss_cold the
 errors repeat with a period of one quadrant (8 codes) and are largest next to the axes (codes 7, 8, 15, 16, 23, 24
-and 31, -5 to -8 deg), which points at a harmonic or amplitude effect that the ideal-sine ``wcell`` bench does not
-show. It has not been analysed yet. The output duty cycle, a stretch row, falls to 44 % at ss_cold and 37 % at
-ff_hot. These rows stand in `signoff/pending`.
+and 31, -5 to -8 deg). The first suspect is the common-mode step of the sums at each code change, which also stops
+the output at 300 MHz (below), but no run has shown that yet. The output duty cycle, a stretch row, falls to 44 %
+at ss_cold and 37 % at ff_hot. These rows stand in `signoff/pending`.
 
 The quadrature error has a mean of 0.85 deg and a sigma of 0.60 deg. At 300 MHz and ss_cold the output stops for
-five cycles right after the code steps from 0 to 4 and then runs again. Its cause has not been found yet, and the
-row stands in `signoff/pending`.
+five cycles right after the code steps from 0 to 4 and then runs again. The sums' common mode moves with the number
+of units on the load, and at ss_cold the limiter does not reject that step (`doc/failures/code_step_dropout.rst`).
+The row stands in `signoff/pending`, and the fix is not built yet.
 
 Figures printed beside the rows, same runs:
 
