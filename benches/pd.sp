@@ -1,7 +1,7 @@
 power-down current of the macro, logic included, bench currents excluded
 .include $ROOT/circuits/dp_top.spice
 
-* control current for f_op at tt, from the search of the rot bench
+* control current for about f_op at tt, from an earlier search of the rot bench (the latest search gives 80.1 uA)
 .param ictl_run = 79.8u
 
 vdd VDD 0 {vdd}

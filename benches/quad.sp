@@ -1,7 +1,7 @@
 quadrature error, codes 0 and 8, bias ring array decoders and limiter without the logic
 * code 0 is I alone at +15, code 8 is Q alone at +15; the decoders' inputs are driven as the logic would
 .include $ROOT/circuits/dp_top.spice
-* control current for f_op at tt, from the search of the rot bench
+* control current for about f_op at tt, from an earlier search of the rot bench (the latest search gives 80.1 uA)
 .param ictl_run = 79.8u
 .csparam supply = {vdd}
 * a 100 ps step with the default truncation tolerance puts OUT's edge 2 to 3 deg off
