@@ -10,7 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath build/matplotlib)
 export TMPDIR ?= /tmp
 
-.PHONY: all logic test pytest signoff rot bench clean
+.PHONY: all logic test pytest signoff rot bench crossings rot-mismatch clean
 
 all: logic
 
@@ -39,16 +39,44 @@ signoff: logic $(PYTHON)
 	done
 
 # the 32-code proof at one corner, its table and its plot
+# signoff sim also exits 1 for rows that rot feeds but cannot fill yet, so the run's own log and the function
+# rows' status decide here.
+ROT_RUN := build/rot/spec/rot/$(CORNER)
 rot: logic $(PYTHON)
 	rm -rf build/rot
-	signoff sim $(CONFIG) rot --corner $(CORNER) --out build/rot -j 1
-	sed -n '/^code /,/^duty_pct/p' build/rot/spec/rot/$(CORNER)/command.log
+	signoff sim $(CONFIG) rot --corner $(CORNER) --out build/rot -j 1 || true
+	test -f $(ROT_RUN)/rot.png || { echo "rot: the transient or its measurement failed, see $(ROT_RUN)"; exit 1; }
+	sed -n '/^code /,/^duty_pct/p' $(ROT_RUN)/command.log
 	mkdir -p doc/plots
-	cp build/rot/spec/rot/$(CORNER)/rot.png doc/plots/rot_error_$(CORNER).png
+	cp $(ROT_RUN)/rot.png doc/plots/rot_error_$(CORNER).png
+	grep "phase lies within half a step" build/rot/spec/table.md
+	! grep "phase lies within half a step" build/rot/spec/table.md | grep -v "| met "
 
 # one bench at one corner while designing
 bench: logic $(PYTHON)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench_$(BENCH) -j 1
+
+# each block's shortest bench at the crossings of the specification's ranges, one worker a run, outside CI
+CROSSING_BENCHES := tune wcell lloop lstart wake
+CROSSING_CORNERS := ff_hot_lowv ss_cold_lowrc ff_hot_highrc
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+
+crossings: logic $(PYTHON)
+	rm -rf build/crossings
+	$(MAKE) -j $(JOBS) $(CROSSING_RUNS)
+	grep -h '^row \|^[a-z]* [a-z_]*\( temp=[-0-9]*\)\?: \|^exit ' $(CROSSING_RUNS)
+
+build/crossings/%.log:
+	mkdir -p build/crossings
+	signoff sim studies/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+		--out build/crossings/$* -j 1 > $@.part 2>&1 || echo "exit $$? from $*" >> $@.part
+	mv $@.part $@
+
+# the 32-code transient for five fixed-seed mismatch samples at typical, outside CI
+rot-mismatch: logic $(PYTHON)
+	signoff sim studies/mismatch.toml rot --corner tt --out build/rot_mismatch -j $(JOBS) > build/rot_mismatch.log 2>&1 || true
+	grep '^row \|^rot ' build/rot_mismatch.log
+	cat build/rot_mismatch/spec/values.csv
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@ power-down current of the macro, logic included, bench currents excluded
 
 * control current for about f_op at tt, from an earlier search of the rot bench (the latest search gives 80.1 uA)
 .param ictl_run = 79.8u
+.option klu
 
 vdd VDD 0 {vdd}
 vss VSS 0 0

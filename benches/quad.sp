@@ -4,8 +4,9 @@ quadrature error, codes 0 and 8, bias ring array decoders and limiter without th
 * control current for about f_op at tt, from an earlier search of the rot bench (the latest search gives 80.1 uA)
 .param ictl_run = 79.8u
 .csparam supply = {vdd}
+.csparam fop = {f_op}
 * a 100 ps step with the default truncation tolerance puts OUT's edge 2 to 3 deg off
-.option trtol=3
+.option trtol=3 klu
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -21,21 +22,21 @@ xmiref_diode iref_diode iref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf
 xmiref_out IREF iref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
 ciref_pin IREF 0 1p
 
-* released at 5 ns, code 0 until 300 ns, then code 8; enable high, weights through 1 kohm
+* released at 5 ns, code 0 until 240 ns, then code 8; enable high, weights through 1 kohm
 * Both codes run in one transient, so they share one mismatch sample.
 vpd pd_drive 0 pwl(0 {vdd} 4.95n {vdd} 5.05n 0)
 rpd pd_drive PD 1k
 ven en_drive 0 {vdd}
 ren en_drive EN 1k
-vsi si_drive 0 pwl(0 0 299.95n 0 300.05n {vdd})
+vsi si_drive 0 pwl(0 0 239.95n 0 240.05n {vdd})
 rsi si_drive SI 1k
-vmi mi_drive 0 pwl(0 {vdd} 299.95n {vdd} 300.05n 0)
+vmi mi_drive 0 pwl(0 {vdd} 239.95n {vdd} 240.05n 0)
 rmi3 mi_drive MI3 1k
 rmi2 mi_drive MI2 1k
 rmi1 mi_drive MI1 1k
 rmi0 mi_drive MI0 1k
 rsq SQ VSS 1k
-vmq mq_drive 0 pwl(0 0 299.95n 0 300.05n {vdd})
+vmq mq_drive 0 pwl(0 0 239.95n 0 240.05n {vdd})
 rmq3 mq_drive MQ3 1k
 rmq2 mq_drive MQ2 1k
 rmq1 mq_drive MQ1 1k
@@ -48,14 +49,15 @@ ctree TREE 0 {c_tree}
 .save v(xcore.P0) v(xcore.N0) v(OUT)
 .control
 let half = supply / 2
-tran 100p 500n
+tran 100p 400n
 let i_tap = v(xcore.P0) - v(xcore.N0)
 
 * mean delay of OUT after the I tap over four cycles at the end of each code
 let windows = vector(2)
-let windows[0] = 250n
-let windows[1] = 440n
+let windows[0] = 200n
+let windows[1] = 380n
 let phases = vector(2)
+let frequencies = vector(2)
 let code = 0
 while code < 2
   let start = windows[code]
@@ -70,7 +72,17 @@ while code < 2
   meas tran first when i_tap=0 rise=1 td=$&start
   meas tran last when i_tap=0 rise=5 td=$&start
   let phases[code] = 360 * delay / ((last - first) / 4)
+  let frequencies[code] = 4 / (last - first)
   let code = code + 1
+end
+
+* the control current is fixed, so a circuit change that moves the ring must not pass unseen
+let f_itap_mhz = frequencies[0] / 1e6
+echo "f_itap_mhz = $&f_itap_mhz"
+let f_off = abs(frequencies[0] / fop - 1)
+if f_off > 0.06
+  echo "error: I-tap frequency $&f_itap_mhz MHz is more than 6 % from f_op"
+  quit 1
 end
 
 let phase_i = phases[0]

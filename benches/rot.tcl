@@ -3,10 +3,13 @@ source [file join [file dirname [info script]] lib bench.tcl]
 set vdd [bench::param vdd]
 lassign [bench::operating_point [bench::param f_op]] ictl frequency
 
-# release at 5 ns, code 0 from the start; the sweep begins once the hold is surely over
+# release at 5 ns, code 0 from the start
+# The sweep starts near RDY: 64 cycles of hold, a few more for the synchroniser, and 100 ns for the bias and
+# the limiter to wake. Code 0 is loaded before the hold, so only its last four cycles need the output released.
 set release 5e-9
-set start [expr {$release + 500e-9}]
-set step [expr {10.0 / $frequency}]
+set cycle [expr {1.0 / $frequency}]
+set start [expr {$release + 68 * $cycle + 100e-9}]
+set step [expr {10 * $cycle}]
 set stop [expr {$start + 32 * $step + 1e-9}]
 set codes {}
 for {set code 0} {$code < 32} {incr code} {
@@ -24,8 +27,8 @@ lappend deck ".control" [bench::tran $stop] \
 set text [bench::run rot [join $deck \n]]
 
 set ready [dict get [bench::figures $text t_ready_s] t_ready_s]
-if {$ready > $start} {
-    bench::fail "RDY rose at [format %.4g $ready] s, after the sweep's start at [format %.4g $start] s"
+if {$ready > $start + 3 * $cycle} {
+    bench::fail "RDY rose at [format %.4g $ready] s, too late for code 0, whose window starts at [format %.4g [expr {$start + 6 * $cycle}]] s"
 }
 puts "t_ready_ns = [format %.3f [expr {($ready - $release) * 1e9}]]"
 

@@ -1,4 +1,5 @@
-ring tuning range, bias and ring with the array's tap load, ICTL at ictl_lo and ictl_hi side by side
+ring tuning range, bias and ring with the weighting array as load, ICTL at ictl_lo and ictl_hi side by side
+.option klu
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -30,34 +31,37 @@ rpd pd_drive PD 1k
 * low control current
 xbias_lo VDD VSS ICTL_LO IREF_LO PD VBN_R_LO VBN_W_LO VB_IN_LO dp_bias
 xlo VDD VSS VBN_R_LO PD P0L N0L P1L N1L P2L N2L P3L N3L dp_ring
-xload_lo0 VDD VSS P0L N0L VBN_W_LO VB_IN_LO tap_load
-xload_lo1 VDD VSS P1L N1L VBN_W_LO VB_IN_LO tap_load
-xload_lo2 VDD VSS P2L N2L VBN_W_LO VB_IN_LO tap_load
-xload_lo3 VDD VSS P3L N3L VBN_W_LO VB_IN_LO tap_load
+* both cells dump, the state in which every sum carries half of both tails
+xarray_lo VDD VSS P0L N0L P1L N1L P2L N2L P3L N3L VBN_W_LO VB_IN_LO
++ VDD VDD VDD VDD VSS VSS VSS VSS VSS VSS VSS VSS
++ VDD VDD VDD VDD VSS VSS VSS VSS VSS VSS VSS VSS
++ SUM_P_LO SUM_N_LO dp_warray
+* taps to the array, 60 um at 0.1 fF/um
+cw_p0l P0L VSS 6f
+cw_n0l N0L VSS 6f
+cw_p1l P1L VSS 6f
+cw_n1l N1L VSS 6f
+cw_p2l P2L VSS 6f
+cw_n2l N2L VSS 6f
+cw_p3l P3L VSS 6f
+cw_n3l N3L VSS 6f
 
 * high control current
 xbias_hi VDD VSS ICTL_HI IREF_HI PD VBN_R_HI VBN_W_HI VB_IN_HI dp_bias
 xhi VDDR VSS VBN_R_HI PD P0H N0H P1H N1H P2H N2H P3H N3H dp_ring
-xload_hi0 VDD VSS P0H N0H VBN_W_HI VB_IN_HI tap_load
-xload_hi1 VDD VSS P1H N1H VBN_W_HI VB_IN_HI tap_load
-xload_hi2 VDD VSS P2H N2H VBN_W_HI VB_IN_HI tap_load
-xload_hi3 VDD VSS P3H N3H VBN_W_HI VB_IN_HI tap_load
-
-* stand-in for one stage's share of dp_warray: divider, gate bias and a dummy pair on its tail
-.subckt tap_load VDD VSS P N VBN_W VB_IN
-xct_p P GP sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xcb_p GP VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-xr_p VB_IN GP VSS sky130_fd_pr__res_high_po_0p35 l=50
-xct_n N GN sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xcb_n GN VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-xr_n VB_IN GN VSS sky130_fd_pr__res_high_po_0p35 l=50
-xm_p VDD GP TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.45 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm_n VDD GN TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.45 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm_t TAIL VBN_W VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=25 ad=14.5 as=14.5 pd=114.5 ps=114.5
-* wire to the array, 60 um at 0.1 fF/um
-cw_p P VSS 6f
-cw_n N VSS 6f
-.ends tap_load
+xarray_hi VDD VSS P0H N0H P1H N1H P2H N2H P3H N3H VBN_W_HI VB_IN_HI
++ VDD VDD VDD VDD VSS VSS VSS VSS VSS VSS VSS VSS
++ VDD VDD VDD VDD VSS VSS VSS VSS VSS VSS VSS VSS
++ SUM_P_HI SUM_N_HI dp_warray
+* taps to the array, 60 um at 0.1 fF/um
+cw_p0h P0H VSS 6f
+cw_n0h N0H VSS 6f
+cw_p1h P1H VSS 6f
+cw_n1h N1H VSS 6f
+cw_p2h P2H VSS 6f
+cw_n2h N2H VSS 6f
+cw_p3h P3H VSS 6f
+cw_n3h N3H VSS 6f
 
 .save i(vring) v(P0L) v(N0L) v(P0H) v(N0H) v(P2H) v(N2H) v(ICTL_HI)
 + v(xhi.T0) v(xhi.T1) v(xhi.T2) v(xhi.T3)

@@ -8,6 +8,7 @@ wcell: one weighting cell, fundamental phase and gain against gain code
 .param tap_cm = 1.15
 .param tap_amp = 0.5
 .csparam fop = {f_op}
+.option klu
 
 * supply
 VDD vdd 0 {vdd}

@@ -44,60 +44,77 @@ XMP_d3p VDD d3_gp d3_tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.45 ad=3.48 as=3.4
 XMT_d3 d3_tail VBN_W VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=25 ad=14.5 as=14.5 pd=114.5 ps=114.5  $ tail, 25 fingers of the 2/0.5 bias diode, 500 uA
 
 * steering groups, one of three on in each
-XMS_ipp0 SUM_P GI0 i_dp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 fingers of 4/0.5, long for share vs vds
+* The dump is split across both sums, so each sum carries half of both tails at every code.
+XMS_ipp0 SUM_P GI0 i_dp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 finger of 4/0.5, long for share vs vds
 XMS_ipn0 SUM_N GI4 i_dp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 units, sign swap
-XMS_ipd0 VDD GI8 i_dp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 units, dump
+XMS_ipdp0 SUM_P GI8 i_dp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half a 1-unit dump, 2/0.5 so the group keeps its binary share
+XMS_ipdn0 SUM_N GI8 i_dp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ its partner on the other sum
 XMS_inp0 SUM_N GI0 i_dn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 units
 XMS_inn0 SUM_P GI4 i_dn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 units, sign swap
-XMS_ind0 VDD GI8 i_dn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 units, dump
+XMS_indp0 SUM_P GI8 i_dn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half a 1-unit dump, 2/0.5 so the group keeps its binary share
+XMS_indn0 SUM_N GI8 i_dn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ its partner on the other sum
 XMS_ipp1 SUM_P GI1 i_dp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 2 fingers of 4/0.5, long for share vs vds
 XMS_ipn1 SUM_N GI5 i_dp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 2 units, sign swap
-XMS_ipd1 VDD GI9 i_dp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 2 units, dump
+XMS_ipdp1 SUM_P GI9 i_dp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half of 2 units, 1 finger of 4/0.5 like the steered units
+XMS_ipdn1 SUM_N GI9 i_dp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ its partner on the other sum
 XMS_inp1 SUM_N GI1 i_dn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 2 units
 XMS_inn1 SUM_P GI5 i_dn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 2 units, sign swap
-XMS_ind1 VDD GI9 i_dn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 2 units, dump
+XMS_indp1 SUM_P GI9 i_dn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half of 2 units, 1 finger of 4/0.5 like the steered units
+XMS_indn1 SUM_N GI9 i_dn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ its partner on the other sum
 XMS_ipp2 SUM_P GI2 i_dp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ 4 fingers of 4/0.5, long for share vs vds
 XMS_ipn2 SUM_N GI6 i_dp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ 4 units, sign swap
-XMS_ipd2 VDD GI10 i_dp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ 4 units, dump
+XMS_ipdp2 SUM_P GI10 i_dp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ half of 4 units, 2 fingers of 4/0.5 like the steered units
+XMS_ipdn2 SUM_N GI10 i_dp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ its partner on the other sum
 XMS_inp2 SUM_N GI2 i_dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ 4 units
 XMS_inn2 SUM_P GI6 i_dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ 4 units, sign swap
-XMS_ind2 VDD GI10 i_dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ 4 units, dump
+XMS_indp2 SUM_P GI10 i_dn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ half of 4 units, 2 fingers of 4/0.5 like the steered units
+XMS_indn2 SUM_N GI10 i_dn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ its partner on the other sum
 XMS_ipp3 SUM_P GI3 i_dp VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ 8 fingers of 4/0.5, long for share vs vds
 XMS_ipn3 SUM_N GI7 i_dp VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ 8 units, sign swap
-XMS_ipd3 VDD GI11 i_dp VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ 8 units, dump
+XMS_ipdp3 SUM_P GI11 i_dp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ half of 8 units, 4 fingers of 4/0.5 like the steered units
+XMS_ipdn3 SUM_N GI11 i_dp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ its partner on the other sum
 XMS_inp3 SUM_N GI3 i_dn VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ 8 units
 XMS_inn3 SUM_P GI7 i_dn VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ 8 units, sign swap
-XMS_ind3 VDD GI11 i_dn VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ 8 units, dump
-XMS_qpp0 SUM_P GQ0 q_dp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 fingers of 4/0.5, long for share vs vds
+XMS_indp3 SUM_P GI11 i_dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ half of 8 units, 4 fingers of 4/0.5 like the steered units
+XMS_indn3 SUM_N GI11 i_dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ its partner on the other sum
+XMS_qpp0 SUM_P GQ0 q_dp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 finger of 4/0.5, long for share vs vds
 XMS_qpn0 SUM_N GQ4 q_dp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 units, sign swap
-XMS_qpd0 VDD GQ8 q_dp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 units, dump
+XMS_qpdp0 SUM_P GQ8 q_dp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half a 1-unit dump, 2/0.5 so the group keeps its binary share
+XMS_qpdn0 SUM_N GQ8 q_dp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ its partner on the other sum
 XMS_qnp0 SUM_N GQ0 q_dn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 units
 XMS_qnn0 SUM_P GQ4 q_dn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 units, sign swap
-XMS_qnd0 VDD GQ8 q_dn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 units, dump
+XMS_qndp0 SUM_P GQ8 q_dn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half a 1-unit dump, 2/0.5 so the group keeps its binary share
+XMS_qndn0 SUM_N GQ8 q_dn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ its partner on the other sum
 XMS_qpp1 SUM_P GQ1 q_dp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 2 fingers of 4/0.5, long for share vs vds
 XMS_qpn1 SUM_N GQ5 q_dp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 2 units, sign swap
-XMS_qpd1 VDD GQ9 q_dp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 2 units, dump
+XMS_qpdp1 SUM_P GQ9 q_dp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half of 2 units, 1 finger of 4/0.5 like the steered units
+XMS_qpdn1 SUM_N GQ9 q_dp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ its partner on the other sum
 XMS_qnp1 SUM_N GQ1 q_dn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 2 units
 XMS_qnn1 SUM_P GQ5 q_dn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 2 units, sign swap
-XMS_qnd1 VDD GQ9 q_dn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 2 units, dump
+XMS_qndp1 SUM_P GQ9 q_dn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half of 2 units, 1 finger of 4/0.5 like the steered units
+XMS_qndn1 SUM_N GQ9 q_dn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ its partner on the other sum
 XMS_qpp2 SUM_P GQ2 q_dp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ 4 fingers of 4/0.5, long for share vs vds
 XMS_qpn2 SUM_N GQ6 q_dp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ 4 units, sign swap
-XMS_qpd2 VDD GQ10 q_dp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ 4 units, dump
+XMS_qpdp2 SUM_P GQ10 q_dp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ half of 4 units, 2 fingers of 4/0.5 like the steered units
+XMS_qpdn2 SUM_N GQ10 q_dp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ its partner on the other sum
 XMS_qnp2 SUM_N GQ2 q_dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ 4 units
 XMS_qnn2 SUM_P GQ6 q_dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ 4 units, sign swap
-XMS_qnd2 VDD GQ10 q_dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ 4 units, dump
+XMS_qndp2 SUM_P GQ10 q_dn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ half of 4 units, 2 fingers of 4/0.5 like the steered units
+XMS_qndn2 SUM_N GQ10 q_dn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ its partner on the other sum
 XMS_qpp3 SUM_P GQ3 q_dp VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ 8 fingers of 4/0.5, long for share vs vds
 XMS_qpn3 SUM_N GQ7 q_dp VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ 8 units, sign swap
-XMS_qpd3 VDD GQ11 q_dp VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ 8 units, dump
+XMS_qpdp3 SUM_P GQ11 q_dp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ half of 8 units, 4 fingers of 4/0.5 like the steered units
+XMS_qpdn3 SUM_N GQ11 q_dp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ its partner on the other sum
 XMS_qnp3 SUM_N GQ3 q_dn VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ 8 units
 XMS_qnn3 SUM_P GQ7 q_dn VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ 8 units, sign swap
-XMS_qnd3 VDD GQ11 q_dn VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ 8 units, dump
+XMS_qndp3 SUM_P GQ11 q_dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ half of 8 units, 4 fingers of 4/0.5 like the steered units
+XMS_qndn3 SUM_N GQ11 q_dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ its partner on the other sum
 
 * shared load
 XRL_p VDD SUM_P VSS sky130_fd_pr__res_high_po_1p41 l=3  $ about 0.97 kohm, trough at 22 units stays above vdd - vt of the units
 XRL_n VDD SUM_N VSS sky130_fd_pr__res_high_po_1p41 l=3  $ matched to its partner
-XCL_p VDD SUM_P sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5  $ 480 fF, summing pole near 200 MHz with the limiter and units
-XCL_n VDD SUM_N sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5  $ matched to its partner
+XCL_p VDD SUM_P sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3  $ 410 fF, the dump drains now on the sums add about 70 fF
+XCL_n VDD SUM_N sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3  $ matched to its partner
 
 * wire estimates at 0.1 fF/um of metal
 CW_sp SUM_P VSS 20f

@@ -31,7 +31,7 @@ proc bench::header {title} {
     lappend lines ".include [env SIGNOFF_HEADER]"
     lappend lines ".include [env SIGNOFF_NETLIST]"
     lappend lines ".include $root/circuits/dp_top.spice"
-    lappend lines ".option trtol=3"
+    lappend lines ".option trtol=3 klu"
     lappend lines "vdd VDD 0 {vdd}" "vss VSS 0 0"
     # bench sources hang on their own supply, so VDD's current is the macro's alone
     lappend lines "vbench VDDB 0 {vdd}"
