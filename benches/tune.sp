@@ -64,7 +64,7 @@ cw_p3h P3H VSS 6f
 cw_n3h N3H VSS 6f
 
 .save i(vring) v(P0L) v(N0L) v(P0H) v(N0H) v(P2H) v(N2H) v(ICTL_HI)
-+ v(xhi.T0) v(xhi.T1) v(xhi.T2) v(xhi.T3)
++ v(xhi.x0.T) v(xhi.x1.T) v(xhi.x2.T) v(xhi.x3.T)
 
 .control
 tran 20p 330n
@@ -81,10 +81,10 @@ print f_low_mhz f_high_mhz
 
 * pin and tail headroom at the high current
 meas tran v_ictl_hi_v avg v(ICTL_HI) from=200n to=330n
-meas tran vds0 min v(xhi.T0) from=200n to=330n
-meas tran vds1 min v(xhi.T1) from=200n to=330n
-meas tran vds2 min v(xhi.T2) from=200n to=330n
-meas tran vds3 min v(xhi.T3) from=200n to=330n
+meas tran vds0 min v(xhi.x0.T) from=200n to=330n
+meas tran vds1 min v(xhi.x1.T) from=200n to=330n
+meas tran vds2 min v(xhi.x2.T) from=200n to=330n
+meas tran vds3 min v(xhi.x3.T) from=200n to=330n
 let tail_vds_min_v = vds0
 if vds1 < tail_vds_min_v
   let tail_vds_min_v = vds1
