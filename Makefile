@@ -32,7 +32,20 @@ test: pytest signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic $(PYTHON)
+# the drawn weighting array, and its picture from the GDS
+.PHONY: layout
+layout:
+	rm -f build/layout/dp_warray.gds
+	mkdir -p build/layout doc/plots
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/dp_warray.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/dp_warray.gds
+	$(PYTHON_EXE) -c "import klayout.lay as lay; view = lay.LayoutView(); \
+		view.load_layout('build/layout/dp_warray.gds'); \
+		view.load_layer_props('$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp'); \
+		view.max_hier(); view.zoom_fit(); view.save_image('doc/plots/dp_warray_layout.png', 900, 900)"
+
+signoff: logic layout $(PYTHON)
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \

@@ -113,22 +113,7 @@ XMS_qndn3 SUM_N GQ11 q_dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as
 * shared load
 XRL_p VDD SUM_P VSS sky130_fd_pr__res_high_po_1p41 l=3  $ about 0.97 kohm, trough at 22 units stays above vdd - vt of the units
 XRL_n VDD SUM_N VSS sky130_fd_pr__res_high_po_1p41 l=3  $ matched to its partner
-XCL_p VDD SUM_P sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3  $ 410 fF, the dump drains now on the sums add about 70 fF
-XCL_n VDD SUM_N sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3  $ matched to its partner
+XCL_p VDD SUM_P sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4  $ 220 fF, the drawn wiring and the dump drains carry the rest of the summing pole
+XCL_n VDD SUM_N sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4  $ matched to its partner
 
-* wire estimates at 0.1 fF/um of metal
-CW_sp SUM_P VSS 20f
-CW_sn SUM_N VSS 20f
-CW_idp i_dp VSS 8f
-CW_idn i_dn VSS 8f
-CW_qdp q_dp VSS 8f
-CW_qdn q_dn VSS 8f
-CW_igp i_gp VSS 3f
-CW_ign i_gn VSS 3f
-CW_d1gp d1_gp VSS 3f
-CW_d1gn d1_gn VSS 3f
-CW_qgp q_gp VSS 3f
-CW_qgn q_gn VSS 3f
-CW_d3gp d3_gp VSS 3f
-CW_d3gn d3_gn VSS 3f
 .ends dp_warray
