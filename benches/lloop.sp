@@ -1,10 +1,23 @@
 limiter self-bias loop gain, opened between the bias node and the tail gate line
 
 .include $ROOT/circuits/dp_lim.spice
+.include $ROOT/circuits/dp_bias.spice
 
 * supply
 vdd VDD 0 {vdd}
 vss VSS 0 0
+
+* bias lines from dp_bias, pins fed by pfet mirrors on the bench supply
+vbench VDDB 0 {vdd}
+iiref iref_diode 0 dc {iref}
+xmiref_diode iref_diode iref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
+xmiref_out IREF iref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
+ciref_pin IREF 0 1p
+iictl ictl_diode 0 dc {ictl_lo}
+xmictl_diode ictl_diode ictl_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
+xmictl_out ICTL ictl_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
+cictl_pin ICTL 0 1p
+xbias VDD VSS ICTL IREF PD VBN_R VBN_W VB_IN dp_bias
 
 * summing node seen from the limiter: array load of about 1 kohm and 480 fF, idle at vdd - 0.2 V
 vsum sum 0 {vdd-0.2}
@@ -20,8 +33,8 @@ ven eni 0 0
 ren eni EN 1k
 
 * dp_lim with its bias node split into BIAS (driver side) and TAIL (tail gates and input bias)
-x1 VDD VSS SUM_P SUM_N PD EN CLK_INT OUT BIAS TAIL dp_lim_core
-ccl CLK_INT VSS 40f
+x1 VDD VSS SUM_P SUM_N VBN_W VB_IN PD EN CLK_INT OUT BIAS TAIL dp_lim_core
+ccl CLK_INT VSS 70f
 rtree OUT tree {r_tree}
 ctree tree VSS {c_tree}
 

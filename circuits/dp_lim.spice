@@ -1,56 +1,93 @@
-.subckt dp_lim_core VDD VSS SUM_P SUM_N PD EN CLK_INT OUT BIAS TAIL
-* power-down control
-xmpdp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum, drives only switch gates
-xmpdn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+.subckt dp_lim_core VDD VSS SUM_P SUM_N VBN_W VB_IN PD EN CLK_INT OUT BIAS TAIL
 
-* input coupling and bias
-xcp SUM_P INP sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7  $ about 150 fF, three times the pair gates so 70 % of the swing arrives
-xcn SUM_N INN sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7  $ matches xcp
-xrp INP TAIL VSS sky130_fd_pr__res_high_po_0p35 l=86  $ about 80 kohm, high-pass corner near 10 MHz
-xrn INN TAIL VSS sky130_fd_pr__res_high_po_0p35 l=86  $ matches xrp
+* sleep inverter
+xmpdp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpdn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* self-biased complementary stage
-xmtp PT TAIL VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ four times the nmos tail, the pmos is far weaker at ss_cold
-xmbp BIAS INN PT VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 4:1 to the nmos so the halves balance near threshold
-xmop X INP PT VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ matches mbp
-xmbn BIAS INN NT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4:1 with its pmos partner
-xmon X INP NT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches mbn
-xmtn NT TAIL NS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ twice a pair device, triode at its self-bias point
-xmsw NS PDB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ as wide as the tail so its drop stays near 10 mV
+* pre-amplifier
+* The gates sit at VB_IN like the array's pairs, so the pair sleeps with them when VB_IN is parked low.
+xcgp SUM_P GP sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7  $ about 150 fF, 0.9 of the sum reaches the gate
+xcgn SUM_N GN sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+xrgp GP VB_IN VSS sky130_fd_pr__res_high_po_0p35 l=86  $ about 80 kohm, 13 MHz corner
+xrgn GN VB_IN VSS sky130_fd_pr__res_high_po_0p35 l=86
+xmap AN GP AT VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xman AP GN AT VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmat AT VBN_W VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8  $ ten fingers of the 2/0.5 reference, 200 uA
+xrap VDD AP VSS sky130_fd_pr__res_high_po_0p69 l=7  $ about 3.4 kohm, keeps AP high enough for the next tail
+xran VDD AN VSS sky130_fd_pr__res_high_po_0p69 l=7
+
+* limiting stage
+xmlp BN AP LT VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmln BP AN LT VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmls LT PDB LS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ its gates stay high in sleep, so the tail is opened
+xmlt LS VBN_W VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=15 ad=8.7 as=8.7 pd=68.7 ps=68.7  $ 300 uA
+xrlp VDD BP VSS sky130_fd_pr__res_high_po_0p69 l=2  $ about 1 kohm, 0.15 V drop: a deeper swing drives the next nfet half into triode
+xrln VDD BN VSS sky130_fd_pr__res_high_po_0p69 l=2
+
+* complementary stage
+* The nfet half is dc-coupled on a tail of its own and the pfet half is coupled and biased at the self-bias
+* point, so both halves run in strong inversion at 1.62 V and -20 C, where a shared gate level starves them.
+xcip BP INP sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+xcin BN INN sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+xrip INP TAIL VSS sky130_fd_pr__res_high_po_0p35 l=86
+xrin INN TAIL VSS sky130_fd_pr__res_high_po_0p35 l=86
+xmtp PT TAIL VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmbp BIAS INN PT VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmop X INP PT VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmbn BIAS BN NT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmon X BP NT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmns NT PDB NS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ BP and BN rise to VDD in sleep
+xmtn NS VBN_W VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8  $ 200 uA
 
 * sleep clamps
-xmct TAIL PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ carries no current, only parks the line
-xmcx X PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ carries no current, parks X high so CLK_INT is low
+xmct TAIL PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmcx X PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ parks X high so CLK_INT is low
 
-* restoring inverter
-* X is ac-coupled and re-biased at the stage's own bias point, so the inverter slices X at its mean and
-* the duty no longer depends on the trip point of a plain inverter at each corner.
-xcr X Y sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ about 70 fF, eight times the inverter gate
-xrr Y TAIL VSS sky130_fd_pr__res_high_po_0p35 l=170  $ about 160 kohm from the self-bias point
-xmrp CLK_INT Y VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 50 fF of clock pins and wire
-xmrn CLK_INT Y VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2:1 puts the trip at the stage's bias point across corners
+* restoring inverter, biased at its own threshold by a shorted replica
+* The replica repeats the inverter finger for finger: a narrower one sits about 30 mV off through the
+* narrow-width shift of the threshold, which is a slicing offset at Y.
+xcr X Y sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ about 70 fF
+xrr Y TRIP VSS sky130_fd_pr__res_high_po_0p35 l=86  $ about 80 kohm
+xmrp R Y VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xmrn R Y VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xmqp TRIP TRIP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xmqn TRIP TRIP QS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* In sleep TRIP is held at VDD with the replica's nfet path open. Cut only at its foot, the replica would let
+* TRIP float a few hundred mV below VDD and the restoring pfet leak.
+xmqs QS PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqc TRIP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* clock buffer for the logic's clock pins
+xmkp1 KB R VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmkn1 KB R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp2 CLK_INT KB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkn2 CLK_INT KB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output gate
-xmgp1 NA CLK_INT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small, it only drives the first taper stage
-xmgp2 NA EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmgn1 NA CLK_INT NM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgp1 NA R VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmgp2 NA EN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmgn1 NA R NM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgn2 NM EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tapered driver
-xmdp1 D1 NA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ taper of three
-xmdn1 D1 NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdp2 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.18 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ taper of three
-xmdn2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmdp3 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8 w=35 l=0.18 ad=10.15 as=10.15 pd=70.58 ps=70.58  $ about 100 ohm into the tree, trimmed for duty
-xmdn3 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ matches the pull-up
+xmdp1 D1 NA VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmdn1 D1 NA VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmdp2 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmdn2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
+xmdp3 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.18 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmdn3 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * wire estimates at 0.1 fF per um of metal
-cwx X VSS 2f  $ 20 um
-cwclk CLK_INT VSS 5f  $ 50 um to the pin
-cwout OUT VSS 5f  $ 50 um to the pin
+cwap AP VSS 2f
+cwan AN VSS 2f
+cwbp BP VSS 3f
+cwbn BN VSS 3f
+cwx X VSS 2f
+cwclk CLK_INT VSS 5f
+cwout OUT VSS 5f
 .ends
 
 * the bias node is split in dp_lim_core so the loop bench can open it without copying devices
-.subckt dp_lim VDD VSS SUM_P SUM_N PD EN CLK_INT OUT
-xcore VDD VSS SUM_P SUM_N PD EN CLK_INT OUT BIAS BIAS dp_lim_core
+.subckt dp_lim VDD VSS SUM_P SUM_N VBN_W VB_IN PD EN CLK_INT OUT
+xcore VDD VSS SUM_P SUM_N VBN_W VB_IN PD EN CLK_INT OUT BIAS BIAS dp_lim_core
 .ends

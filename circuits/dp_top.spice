@@ -8,7 +8,7 @@ xarray VDD VSS P0 N0 P1 N1 P2 N2 P3 N3 VBN_W VB_IN
 + GQ11 GQ10 GQ9 GQ8 GQ7 GQ6 GQ5 GQ4 GQ3 GQ2 GQ1 GQ0 SUM_P SUM_N dp_warray
 xdeci VDD VSS PD SI MI3 MI2 MI1 MI0 GI11 GI10 GI9 GI8 GI7 GI6 GI5 GI4 GI3 GI2 GI1 GI0 dp_wdec
 xdecq VDD VSS PD SQ MQ3 MQ2 MQ1 MQ0 GQ11 GQ10 GQ9 GQ8 GQ7 GQ6 GQ5 GQ4 GQ3 GQ2 GQ1 GQ0 dp_wdec
-xlim VDD VSS SUM_P SUM_N PD EN CLK_INT OUT dp_lim
+xlim VDD VSS SUM_P SUM_N VBN_W VB_IN PD EN CLK_INT OUT dp_lim
 
 * wires between blocks, at 0.1 fF/um of metal for the lengths of a 150 um by 120 um floor plan
 cw_p0 P0 VSS 6f
