@@ -55,7 +55,7 @@ signoff: logic layout $(PYTHON)
 # signoff sim also exits 1 for rows that rot feeds but cannot fill yet, so the run's own log and the function
 # rows' status decide here.
 ROT_RUN := build/rot/spec/rot/$(CORNER)
-rot: logic $(PYTHON)
+rot: logic layout $(PYTHON)
 	rm -rf build/rot
 	signoff sim $(CONFIG) rot --corner $(CORNER) --out build/rot -j 1 || true
 	test -f $(ROT_RUN)/rot.png || { echo "rot: the transient or its measurement failed, see $(ROT_RUN)"; exit 1; }
@@ -66,7 +66,7 @@ rot: logic $(PYTHON)
 	! grep "phase lies within half a step" build/rot/spec/table.md | grep -v "| met "
 
 # one bench at one corner while designing
-bench: logic $(PYTHON)
+bench: logic layout $(PYTHON)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench_$(BENCH) -j 1
 
 # each block's shortest bench at the crossings of the specification's ranges, one worker a run, outside CI
@@ -74,7 +74,7 @@ CROSSING_BENCHES := tune wcell lloop lstart wake
 CROSSING_CORNERS := ff_hot_lowv ss_cold_lowrc ff_hot_highrc
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 
-crossings: logic $(PYTHON)
+crossings: logic layout $(PYTHON)
 	rm -rf build/crossings
 	$(MAKE) -j $(JOBS) $(CROSSING_RUNS)
 	grep -h '^row \|^[a-z]* [a-z_]*\( temp=[-0-9]*\)\?: \|^exit ' $(CROSSING_RUNS)
@@ -86,7 +86,7 @@ build/crossings/%.log:
 	mv $@.part $@
 
 # the 32-code transient for five fixed-seed mismatch samples at typical, outside CI
-rot-mismatch: logic $(PYTHON)
+rot-mismatch: logic layout $(PYTHON)
 	signoff sim studies/mismatch.toml rot --corner tt --out build/rot_mismatch -j $(JOBS) > build/rot_mismatch.log 2>&1 || true
 	grep '^row \|^rot ' build/rot_mismatch.log
 	cat build/rot_mismatch/spec/values.csv

@@ -4,9 +4,12 @@ set vdd [bench::param vdd]
 lassign [bench::operating_point [bench::param f_op]] ictl frequency
 
 # 40 cycles averaged once the output is released
+# RDY follows the limiter's start, which its own row holds within 100 ns, by the 64-cycle count and the
+# synchroniser's few cycles, so the average can start 100 ns and 72 cycles after release.
 set release 5e-9
-set start [expr {$release + 500e-9}]
-set stop [expr {$start + 40.0 / $frequency}]
+set cycle [expr {1.0 / $frequency}]
+set start [expr {$release + 100e-9 + 72 * $cycle}]
+set stop [expr {$start + 40 * $cycle}]
 
 set deck [list [bench::header "active power at f_op into the tree load"]]
 lappend deck [bench::macro $ictl [list $release 0] {}]

@@ -157,3 +157,152 @@ Second review of the plan
      - ``fmax`` at ss_cold; the flow
      - ``fmax`` at ss_cold releases without a cut pulse (0.941). The flow is not built (pending, ``logic_flow``),
        so the constraint is not set.
+
+Review of the first cut
+-----------------------
+
+The first cut was read block by block and its CI was run on a clean clone. R14 to R16 and R20 come from its runs,
+R17 to R19 from the review of the change that followed (split dump, replica-biased restoring inverter, a frequency
+window in ``quad``), and R21 and R22 from a trial of the split dump on a copy of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 18 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covering test or run
+     - Run so far
+   * - R14
+     - At ss_cold a code step moves the sums' common mode by about 0.12 V, because the dump sends unused current
+       to VDD. The limiter passes the step: five lost output cycles after a step from 0 to 4 at 300 MHz, and
+       3.93 deg rms at 250 MHz.
+     - breaks
+     - Each dump device is two halves, one into SUM_P and one into SUM_N, so every sum carries half of both tails
+       at every code. C_L gave up 70 fF to the dump drains, and 190 fF more once the drawn wiring was known
+       (220 fF now).
+     - ``fmax`` prints ``cm_step_mv``; ``fmax`` and ``rot`` at ss_cold
+     - ``wcell`` on the schematic after the split: phase turn 1.17, 1.35 and 0.98 deg at tt, ss_cold and
+       ff_hot (0.38 to 0.41 deg before). Every unit now sits on the sums, and the output conductance of the
+       units shared between SUM_P and SUM_N is largest at low m, so the turn grows with m. The rows that mix
+       both cells see less of it. The sums' common-mode step is printed by ``fmax`` (README).
+   * - R15
+     - The restoring inverter's input is biased at the stage's self-bias point, not at its own threshold, so the
+       duty is 47.2, 44.1 and 37.3 % at tt, ss_cold and ff_hot.
+     - risk (stretch row)
+     - The restoring inverter's coupled input is biased from a shorted replica that repeats it finger for finger,
+       parked at VDD with its nfet path open in sleep. CLK_INT reaches the logic's clock pins through a
+       two-inverter buffer of its own, and the NAND and the driver are sized for equal rise and fall.
+     - ``rot`` prints ``duty_pct``; ``lamp`` prints the duty of the limiter alone; ``pd`` at ff_hot
+     - ``lamp``: duty of OUT 49.8, 49.5 and 50.3 % at tt, ss_cold and ff_hot. ``rot`` at ss_cold: 49.3 %.
+       ``pd`` at ff_hot: 0.054 uA, the replica costs nothing asleep. Each is one ``signoff sim`` run of this
+       revision. The CI run gives ``rot`` at every corner (README).
+   * - R16
+     - ``quad`` and ``pd`` carry a fixed control current from an earlier search, so a circuit change moves their
+       frequency unseen.
+     - measurement
+     - ``quad`` prints ``f_itap_mhz`` and stops with an error when the I tap is more than 6 % from f_op.
+     - ``quad``
+     - Runs in CI at tt with 24 samples; its figures are in the README.
+   * - R17
+     - A 2 % window for R16 would fail most 24-sample sets on control-current mismatch alone.
+     - measurement
+     - The window is 6 %, above four sigma of that mismatch. The figure itself does not need it, because both codes
+       share one transient.
+     - ``quad``, 24 samples
+     - Runs in CI at tt with 24 samples; its figures are in the README.
+   * - R18
+     - With the split dump a cell at m = 0 still drives both sums through its dump halves, and their mismatch
+       leaks its own signal into the quadrature figure.
+     - risk
+     - The dump halves are built from the steered units' 4/0.5 fingers (bit 0: one 2/0.5 finger a half), so they
+       match as the units do.
+     - ``quad``, 24 samples
+     - Runs in CI at tt with 24 samples; its figures are in the README.
+   * - R19
+     - With the full current in R_L the sums fall about twice as far at wake, through the limiter's input coupling.
+     - risk
+     - None in the plan. ``lstart`` is run again at ss_cold.
+     - ``lstart`` at ss_cold
+     - ``lstart`` with the rebuilt limiter: 30.8, 40.3 and 23.0 ns at tt, ss_cold and ff_hot (73.1 ns at
+       ss_cold in the first cut).
+   * - R20
+     - The first cut's CI took 23.8 min on 8 cores before faults, the extracted array and the model's block runs.
+     - risk
+     - ``.option klu`` in every transient deck (not in ``.noise`` decks), the 32-code sweep starting near RDY,
+       ``quad``'s windows cut to what settling needs, the wake, power and lstart transients cut to what their rows need, ``.ci/run`` prints its slowest runs.
+     - CI wall time and the slowest runs printed by ``.ci/run``
+     - See the CI run in the README.
+   * - R21
+     - The limiter's delay follows its input's amplitude: about 0.7 deg per % at ss_cold against a budget of
+       0.27 deg over +-4 %, so codes with less amplitude come out late (6.64 deg worst in the trial).
+     - breaks
+     - An nfet pre-amplifier on VB_IN and VBN_W (gates coupled from the sums and biased like the array's pairs)
+       and an nfet limiting stage drive the complementary stage's nfet half, which now has a tail of its own on
+       VBN_W. The pfet half stays AC-coupled and biased at the self-bias point, so the block is still a
+       self-biased complementary limiter, and both halves run in strong inversion at 1.62 V and -20 C.
+     - ``lamp`` (a row of the project's own, ``limiter_am_pm``, at most 0.27 deg over +-4 % at f_op);
+       ``rot`` at ss_cold
+     - Split dump alone, first-cut limiter, extracted array (``rot``, this revision before the limiter change):
+       2.63 deg rms and 6.37 deg worst (code 5) at ss_cold, 1.69 and 2.84 deg at tt. With the rebuilt limiter: ``lamp`` 0.093, 0.211 and 0.002 deg at tt, ss_cold and ff_hot (first cut
+       on the same bench 1.75, 5.60 and 3.71 deg); ``lloop`` 70.9, 69.1 and 76.0 deg; ``rot`` at ss_cold
+       1.80 deg rms and 2.69 deg worst. The other corners are in the README from the CI run.
+   * - R22
+     - After a 180 deg code change at 300 MHz and ss_cold OUT stopped for 2 to 4 cycles, and no row counted it.
+     - breaks
+     - The limiter repair of R21.
+     - ``fmax``: row ``code_change_cycles_lost`` (none, every corner) over changes of one step, 90 deg and
+       180 deg both ways; ``settle_ns`` printed
+     - ``fmax`` counts the cycles lost after every change with the logic at every corner, in CI (README).
+
+Review of the limiter change
+----------------------------
+
+A pre-amplifier ahead of the first cut's complementary stage was proposed for R21 and reviewed, before it was built,
+from the specification and the revised plan by hand calculation and 21 short ngspice runs of the block on copies.
+The review found the pre-amplifier linear (0.05 deg over +-4 %), with tail headroom at ss_cold, 43 pA asleep at
+ff_hot, 71 to 80 deg of loop margin and a faster start from sleep, and reported these faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 18 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covering test or run
+     - Run so far
+   * - L1
+     - ss_cold, sums at 104 mV a side +-4 %: with the pre-amplifier the delay still moves 3.24 deg. The starved
+       complementary stage keeps 1.3 to 1.4 deg even at two and four times the drive, so more gain ahead of it
+       cannot remove it.
+     - breaks
+     - The change's own fallback: the nfet half of the complementary stage is driven dc-coupled from an nfet
+       limiting stage on a tail of its own, so it no longer shares a gate level with the pfet half.
+     - ``lamp`` at ss_cold; ``rot`` at ss_cold
+     - ``lamp`` at ss_cold: 0.211 deg, with the stage's own part 0.22 deg printed apart. ``rot`` at
+       ss_cold: 2.69 deg worst.
+   * - L2
+     - tt and ff_hot: the remaining 0.74 and 0.82 deg come from the restoring inverter's slicing offset, which the
+       pre-amplifier does not touch.
+     - risk
+     - The replica-biased restoring inverter (R15) is built in the same change.
+     - ``lamp`` at tt and ff_hot
+     - ``lamp``: 0.093 deg at tt and 0.002 deg at ff_hot.
+   * - L3
+     - The proposal's gain (3 to 4) and the stage's input (330 mV a side) left out both coupling losses. The
+       gain is 3.0, 2.5 and 2.0 at ss_cold, tt and ff_hot, and the stage gets 176, 126 and 92 mV a side.
+     - measurement
+     - The figures of the built design replace them.
+     - ``lamp`` prints the sums' amplitude
+     - ``lamp``: pre-amplifier output 205, 332 and 115 mV a side at tt, ss_cold and ff_hot.
+   * - L4
+     - Without the logic no cycle was lost after 180 deg changes at 325 MHz, but the phase was still 11 deg off
+       55 ns after the change, so a short settling window reads a false settling time.
+     - measurement
+     - ``fmax`` holds each code long enough to settle, or says that it had not settled.
+     - ``fmax`` at every corner, with the logic
+     - ``fmax`` counts the cycles lost after every change with the logic at every corner, in CI (README).

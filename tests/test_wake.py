@@ -86,6 +86,19 @@ def test_window_edges_do_not_count_as_missed(lag_deg):
     assert wake.missed_cycles(time, reference, signal, VDD, 3.3e-9, 57.1e-9) == 0
 
 
+def test_a_rise_under_way_at_the_window_start_is_no_missed_cycle():
+    # OUT behind the tree's RC reaches 90 % about 0.3 ns after mid-level, so a rise can straddle the window's
+    # first I-tap edge (15 ns here)
+    time = np.arange(0.0, 60e-9, STEP)
+    reference = 0.4 * np.sin(2 * math.pi * FREQUENCY * time)
+    drive = square(time, 0.0, 346.0)
+    signal = np.zeros_like(drive)
+    for n in range(1, len(time)):
+        signal[n] = signal[n - 1] + (drive[n] - signal[n - 1]) * (1 - math.exp(-STEP / 0.2e-9))
+    assert 0.5 * VDD < np.interp(15e-9, time, signal) < 0.9 * VDD
+    assert wake.missed_cycles(time, reference, signal, VDD, 14.9e-9, 55e-9) == 0
+
+
 def test_a_clock_at_half_rate_misses_every_other_cycle():
     time = np.arange(0.0, 60e-9, STEP)
     reference = 0.4 * np.sin(2 * math.pi * FREQUENCY * time)

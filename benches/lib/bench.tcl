@@ -191,6 +191,23 @@ proc bench::macro {ictl pd_levels phase_levels} {
     return [join $lines \n]
 }
 
+# the whole circuit asleep from t = 0 and released at `release`, with PH from phase_levels; vectors holds
+# name and expression pairs, written to NAME.dat
+proc bench::from_sleep {name title ictl release stop vectors {phase_levels {}}} {
+    set nodes {}
+    set lets {}
+    foreach {vector expression} $vectors {
+        lappend lets "let $vector = $expression"
+        lappend nodes {*}[regexp -all -inline {v\([^)]+\)} $expression]
+    }
+    set deck [list [header $title] [macro $ictl [list $release 0] $phase_levels]]
+    lappend deck ".save [join [lsort -unique $nodes]]"
+    lappend deck ".control" [tran $stop] {*}$lets \
+        "set wr_singlescale" "set wr_vecnames" "wrdata $name.dat [dict keys $vectors]" ".endc"
+    run $name [join $deck \n]
+    return [file join [dir] $name.dat]
+}
+
 # control current for a frequency, printed with what the search reached
 proc bench::operating_point {target} {
     lassign [search_ictl $target] ictl frequency

@@ -44,7 +44,13 @@ def full_swing_rises(time, signal, vdd, after):
     """Rising crossings of 90 % of the supply that follow a fall below 10 %."""
     rises = crossings(time, signal, 0.9 * vdd, True)
     falls = crossings(time, signal, 0.1 * vdd, False)
-    low = float(np.interp(after, time, signal)) < 0.1 * vdd
+    # a rise already under way at `after` counts when the signal last fell below 10 %, not above 90 %
+    earlier_rise = rises[rises <= after]
+    earlier_fall = falls[falls <= after]
+    if len(earlier_fall) or len(earlier_rise):
+        low = len(earlier_fall) > 0 and (len(earlier_rise) == 0 or earlier_fall[-1] > earlier_rise[-1])
+    else:
+        low = float(np.interp(after, time, signal)) < 0.1 * vdd
     found, last = [], after
     for rise in rises[rises > after]:
         if low or np.any((falls > last) & (falls < rise)):
