@@ -11,6 +11,7 @@ frames, and a wake-up sequencer releases the output after the ring has run 64 cy
  +-v------v-+  VBN_R  +--v------+  P0..N3  +------------------+  SUM   +----------+  OUT
  | dp_bias  |-------->| dp_ring |--------->| dp_warray        |------->| dp_lim   |-----> tree
  |          |-------------------------------> (weights from   |        |          |
+ |          |--------------------------------------------------------->|          |
  +----------+ VBN_W, VB_IN                 |  dp_wdec x2)     |        +----+-----+
                                            +--------^---------+       CLK_INT ^ EN
                                                     | GI, GQ              |   |
@@ -25,6 +26,20 @@ them. That file also holds `dp_core`, the analog chain with its inter-block wire
 the logic use. The control logic is SystemVerilog in `rtl/dp_ctrl.sv`. `make` maps it with Yosys onto
 sky130_fd_sc_hd and writes a SPICE subcircuit of the kit's cells to `build/dp_ctrl.spice`
 (`scripts/ctrl_spice.tcl`), so every whole-circuit bench simulates the logic as transistors.
+
+The weighting array steers each input pair's current through binary common-gate units into the sums or into a dump
+that is split across both sums, so the sums carry the same current and admittance at every code. The limiter
+amplifies the sums in an nfet pre-amplifier and limiting stage on the bias lines VB_IN and VBN_W, which drive the
+nfet half of a self-biased complementary stage while its pfet half stays coupled and self-biased. A restoring
+inverter biased from a replica of itself slices the stage's output at its own threshold.
+
+The weighting array is drawn in Magic (`layout/dp_warray.tcl`, `make layout`) from the kit's device generators:
+the four input pairs in one common-centroid row, each node's steering units over two mirrored rows with dummies at
+the ends, the dividers in two matched columns, and R_L and C_L mirrored about the axis. The GDS goes to `build/`.
+Every bench that includes the array simulates its extracted netlist (capacitance only), and
+`signoff/dp_warray.toml` signs the drawn block off on its own (DRC, LVS and one row).
+
+![layout of the weighting array](doc/plots/dp_warray_layout.png)
 
 ## Ports
 
@@ -97,27 +112,33 @@ stands in `signoff/pending` as a finding of the project's own.
 ## Verification
 
 `signoff` is a tool the project needs. It runs the benches of `signoff/diophase.toml` at every corner and holds each
-figure to the specification's locked limits. Only a last line of SIGNOFF PASS is signed off. Until every part is
-built the verdict is SIGNOFF OPEN, and what is not met or not built stands in `signoff/pending`.
+figure to the specification's locked limits, and `signoff/dp_warray.toml` checks the drawn array (DRC, LVS, its
+extraction and one row of its own). Only a last line of SIGNOFF PASS is signed off. Until every part is built the
+verdict on `diophase.toml` is SIGNOFF OPEN, and what is not met or not built stands in `signoff/pending`.
 
 The benches are in `benches/`: plain ngspice decks where no search is needed, and Tcl command benches
 (`benches/lib/bench.tcl`) where the control current is first searched for the wanted frequency on the analog chain
-alone. The phase, wake and start measurements are the Python package `python/diophase`, with pytest cases in
-`tests/` and their inputs in `tests/cases/`.
+alone. Transient decks run with KLU, the `.noise` deck of the jitter estimate without it. The phase, wake, start and
+code-change measurements are the Python package `python/diophase`, with pytest cases in `tests/` and their inputs in
+`tests/cases/`. The planted faults are patches in `tests/faults/`.
 
-A whole-circuit transient of the 32 codes takes about 15 min of one thread at tt, above the 12 min of the CPU
-budget. The whole CI on this machine takes about an hour.
+Two studies run outside CI. `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges (`studies/crossings.toml`, recorded in `doc/crossings.rst`). `make rot-mismatch` runs the
+32-code transient for five fixed-seed mismatch samples at tt (`studies/mismatch.toml`, recorded in
+`doc/mismatch.rst`).
 
 ## Commands
 
-On a fresh machine with the tools of the PDK image (ngspice, Yosys, tclsh, signoff):
+On a fresh machine with the tools of the PDK image (ngspice, Yosys, Magic, KLayout's Python module in
+`$PYTHON_EXE`, tclsh, signoff):
 
-    make rot CORNER=tt     # the 32-code proof at typical: builds the logic and the venv, prints the table, writes the plot
+    make rot CORNER=tt     # the 32-code proof at typical: builds the logic, the layout and the venv, prints the table, writes the plot
     .ci/run                # installs the system and Python packages, then runs the tests: make test
 
-`make bench BENCH=wake CORNER=ss_cold` runs one bench at one corner.
+`make bench BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make layout` draws the array.
 
 ## Documents
 
-- `doc/design_review.rst`: the review table, with the bench or test that covers each fault.
+- `doc/design_review.rst`: the review tables, with the bench or test that covers each fault.
+- `doc/crossings.rst` and `doc/mismatch.rst`: the two studies outside CI.
 - `doc/failures/`: one note for each design failure met, with its cause and fix.
