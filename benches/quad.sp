@@ -1,8 +1,8 @@
 quadrature error, codes 0 and 8, bias ring array decoders and limiter without the logic
 * code 0 is I alone at +15, code 8 is Q alone at +15; the decoders' inputs are driven as the logic would
 .include $ROOT/circuits/dp_top.spice
-* control current for about f_op at tt, from an earlier search of the rot bench (the latest search gives 80.1 uA)
-.param ictl_run = 79.8u
+* control current for about f_op at tt, from the rot bench's search with the extracted array
+.param ictl_run = 82.35u
 .csparam supply = {vdd}
 .csparam fop = {f_op}
 * a 100 ps step with the default truncation tolerance puts OUT's edge 2 to 3 deg off
@@ -49,13 +49,13 @@ ctree TREE 0 {c_tree}
 .save v(xcore.P0) v(xcore.N0) v(OUT)
 .control
 let half = supply / 2
-tran 100p 400n
+tran 100p 410n
 let i_tap = v(xcore.P0) - v(xcore.N0)
 
 * mean delay of OUT after the I tap over four cycles at the end of each code
 let windows = vector(2)
 let windows[0] = 200n
-let windows[1] = 380n
+let windows[1] = 370n
 let phases = vector(2)
 let frequencies = vector(2)
 let code = 0
@@ -66,6 +66,10 @@ while code < 2
   while cycle < 5
     meas tran reference when i_tap=0 rise=$&cycle td=$&start
     meas tran edge when v(OUT)=$&half rise=1 td=$&reference
+    if edge < reference
+      echo "error: no OUT edge after the I-tap edge at $&reference s"
+      quit 1
+    end
     let delay = delay + (edge - reference) / 4
     let cycle = cycle + 1
   end
