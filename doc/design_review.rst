@@ -50,7 +50,7 @@ First review of the plan
      - SUM_P and SUM_N are AC-coupled into ``dp_lim`` (150 fF) and re-biased at the stage's own self-bias point
        through res_high_po.
      - ``lstart``; ``function_corners`` and ``rms_phase_error`` at ss_cold
-     - ``lstart``: 29.6, 73.1 and 30.9 ns at tt, ss_cold and ff_hot. ``rot`` at all three corners, see the README.
+     - ``lstart``: 29.6, 73.1 and 30.9 ns at tt, ss_cold and ff_hot. ``rot`` at all three corners of the first cut, in the README of that revision.
    * - R5
      - A design on the quadrature budget fails about half of the 24-sample sets, and ring tap offsets were left out.
      - breaks
@@ -187,7 +187,8 @@ window in ``quad``), and R21 and R22 from a trial of the split dump on a copy of
      - ``wcell`` on the schematic after the split: phase turn 1.17, 1.35 and 0.98 deg at tt, ss_cold and
        ff_hot (0.38 to 0.41 deg before). Every unit now sits on the sums, and the output conductance of the
        units shared between SUM_P and SUM_N is largest at low m, so the turn grows with m. The rows that mix
-       both cells see less of it. The sums' common-mode step is printed by ``fmax`` (README).
+       both cells see less of it. ``fmax`` prints the sums' common-mode step at a code change: 2.8 mV at tt and 7.1 mV at
+       ss_cold.
    * - R15
      - The restoring inverter's input is biased at the stage's self-bias point, not at its own threshold, so the
        duty is 47.2, 44.1 and 37.3 % at tt, ss_cold and ff_hot.
@@ -198,21 +199,24 @@ window in ``quad``), and R21 and R22 from a trial of the split dump on a copy of
      - ``rot`` prints ``duty_pct``; ``lamp`` prints the duty of the limiter alone; ``pd`` at ff_hot
      - ``lamp``: duty of OUT 49.8, 49.5 and 50.3 % at tt, ss_cold and ff_hot. ``rot`` at ss_cold: 49.3 %.
        ``pd`` at ff_hot: 0.054 uA, the replica costs nothing asleep. Each is one ``signoff sim`` run of this
-       revision. The CI run gives ``rot`` at every corner (README).
+       revision. ``rot`` at tt: see the README; ff_hot has not run with the rebuilt limiter.
    * - R16
      - ``quad`` and ``pd`` carry a fixed control current from an earlier search, so a circuit change moves their
        frequency unseen.
      - measurement
      - ``quad`` prints ``f_itap_mhz`` and stops with an error when the I tap is more than 6 % from f_op.
      - ``quad``
-     - Runs in CI at tt with 24 samples; its figures are in the README.
+     - The CI run of this revision stopped three samples on the window, because the bench's fixed current had
+       been searched with the array's schematic (see the note on the quadrature bench). Mended, run on two
+       samples (252.5 and 252.9 MHz), not yet on 24.
    * - R17
      - A 2 % window for R16 would fail most 24-sample sets on control-current mismatch alone.
      - measurement
      - The window is 6 %, above four sigma of that mismatch. The figure itself does not need it, because both codes
        share one transient.
      - ``quad``, 24 samples
-     - Runs in CI at tt with 24 samples; its figures are in the README.
+     - The CI run of this revision stopped three samples on the window, because the bench's fixed current had
+       been searched with the array's schematic. Mended, not yet rerun on 24 samples.
    * - R18
      - With the split dump a cell at m = 0 still drives both sums through its dump halves, and their mismatch
        leaks its own signal into the quadrature figure.
@@ -220,7 +224,8 @@ window in ``quad``), and R21 and R22 from a trial of the split dump on a copy of
      - The dump halves are built from the steered units' 4/0.5 fingers (bit 0: one 2/0.5 finger a half), so they
        match as the units do.
      - ``quad``, 24 samples
-     - Runs in CI at tt with 24 samples; its figures are in the README.
+     - CI run of this revision: 19 of 24 samples measured, -1.58 to 2.01 deg; the other five were lost to the
+       bench faults above. Not yet rerun on 24 samples (pending).
    * - R19
      - With the full current in R_L the sums fall about twice as far at wake, through the limiter's input coupling.
      - risk
@@ -234,7 +239,8 @@ window in ``quad``), and R21 and R22 from a trial of the split dump on a copy of
      - ``.option klu`` in every transient deck (not in ``.noise`` decks), the 32-code sweep starting near RDY,
        ``quad``'s windows cut to what settling needs, the wake, power and lstart transients cut to what their rows need, ``.ci/run`` prints its slowest runs.
      - CI wall time and the slowest runs printed by ``.ci/run``
-     - See the CI run in the README.
+     - Not shown yet. The CI run of this revision shared the machine with other runs, and two 32-code transients
+       reached the bench's 40 minute limit; the limit is now 60 minutes.
    * - R21
      - The limiter's delay follows its input's amplitude: about 0.7 deg per % at ss_cold against a budget of
        0.27 deg over +-4 %, so codes with less amplitude come out late (6.64 deg worst in the trial).
@@ -248,14 +254,16 @@ window in ``quad``), and R21 and R22 from a trial of the split dump on a copy of
      - Split dump alone, first-cut limiter, extracted array (``rot``, this revision before the limiter change):
        2.63 deg rms and 6.37 deg worst (code 5) at ss_cold, 1.69 and 2.84 deg at tt. With the rebuilt limiter: ``lamp`` 0.093, 0.211 and 0.002 deg at tt, ss_cold and ff_hot (first cut
        on the same bench 1.75, 5.60 and 3.71 deg); ``lloop`` 70.9, 69.1 and 76.0 deg; ``rot`` at ss_cold
-       1.80 deg rms and 2.69 deg worst. The other corners are in the README from the CI run.
+       1.80 deg rms and 2.69 deg worst. ``rot`` at tt: see the README. ff_hot has not run with the rebuilt
+       limiter.
    * - R22
      - After a 180 deg code change at 300 MHz and ss_cold OUT stopped for 2 to 4 cycles, and no row counted it.
      - breaks
      - The limiter repair of R21.
      - ``fmax``: row ``code_change_cycles_lost`` (none, every corner) over changes of one step, 90 deg and
        180 deg both ways; ``settle_ns`` printed
-     - ``fmax`` counts the cycles lost after every change with the logic at every corner, in CI (README).
+     - ``fmax`` with the rebuilt limiter and the extracted array: no cycle lost at tt and ss_cold; the sums'
+       common mode moves 2.8 and 7.1 mV. ff_hot has not run.
 
 Review of the limiter change
 ----------------------------
@@ -305,4 +313,5 @@ ff_hot, 71 to 80 deg of loop margin and a faster start from sleep, and reported 
      - measurement
      - ``fmax`` holds each code long enough to settle, or says that it had not settled.
      - ``fmax`` at every corner, with the logic
-     - ``fmax`` counts the cycles lost after every change with the logic at every corner, in CI (README).
+     - ``fmax`` holds the 90 and 180 deg codes 150 ns. At tt the phase settled within 1 deg in 33.6 ns and at
+       ss_cold in 83.2 ns (extracted array, rebuilt limiter). ff_hot has not run.

@@ -58,56 +58,63 @@ successive falling-edge samples that agree. A high phase in progress can be cut 
 
 ## Results
 
-Every figure below comes from the schematic (no part is drawn yet) and from one run of
-`signoff sim signoff/diophase.toml BENCH --corner CORNER` on the circuits of this commit, one ngspice thread a run.
-Corners are the specification's: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 85 C,
-low R and C). No figure comes from the model or from an extracted layout.
+The weighting array is drawn and simulated from its extraction (capacitance only). Every other block is on its
+schematic. No figure comes from the model, which is not built yet. Corners are the specification's: tt (1.8 V,
+27 C), ss_cold (1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The runs are named in the last
+column:
 
-| row | limit | tt | ss_cold | ff_hot | bench |
+- CI: the `signoff run` of `.ci/run` on a clean clone of commit ec9adcf, one ngspice thread a run.
+- sim: one `signoff sim signoff/diophase.toml BENCH --corner CORNER` run of the same circuits (the limiter's final
+  netlist), made while the circuits were finished.
+
+That CI run did not finish cleanly. It shared the machine with six mismatch transients, and two of the three
+32-code transients (tt and ss_cold) were stopped by the bench's time limit before they printed. The figures of
+`rot` below come from single runs. `quad` failed in that run on a bench fault that is mended since (see
+`doc/failures/quad_window.rst`), and its 24 samples have not run again.
+
+| row | limit | tt | ss_cold | ff_hot | bench, run |
 |---|---|---|---|---|---|
-| tuning_low (highest of -20 and 85 C) | <= 200 MHz | 83.99 | 57.63 | 126.59 | tune |
-| tuning_high (lowest of -20 and 85 C) | >= 300 MHz | 488.0 | 358.9 | 663.3 | tune |
-| rms_phase_error | <= 3 deg | 1.74 | **3.93** | 2.06 | rot |
-| function_typical, function_corners (largest error) | <= 5.625 deg | 2.81 | **8.36** | 3.30 | rot |
-| duty_cycle (stretch) | 47 to 53 % | 47.2 | **44.1** | **37.3** | rot |
-| wcell_phase_turn | <= 2 deg | 0.378 | 0.407 | 0.337 | wcell |
-| quadrature_error, mean -+ 3 sigma of 24 samples | -4 to 4 deg | -0.99 to 2.69 | not run | not run | quad |
-| wakeup_time at 200 MHz | <= 1000 ns | 372.7 | 390.4 | 369.7 | wake |
-| pd_current | <= 2 uA | not run | not run | 0.042 | pd |
-| active_power at 250 MHz | <= 12 mW | 6.19 | not run | not run | power |
-| limiter_startup | <= 100 ns | 29.6 | 73.1 | 30.9 | lstart |
-| limiter_loop_margin | >= 45 deg | 72.8 | 73.9 | 80.2 | lloop |
-| top_frequency_pulses (cycles without one full-swing pulse) | 0 | 0 | **5** | 0 | fmax |
-| top_frequency_first_pulse | >= 0.9 | 0.963 | 0.941 | 0.972 | fmax |
-| top_frequency_hold (I-tap cycles, release to RDY) | >= 64 | 78 | 93 | 77 | fmax |
+| tuning_low (highest of -20 and 85 C) | <= 200 MHz | 81.9 | 56.2 | 123.3 | tune, CI |
+| tuning_high (lowest of -20 and 85 C) | >= 300 MHz | 475.7 | 350.5 | 646.8 | tune, CI |
+| rms_phase_error | <= 3 deg | ROT_TT_RMS | 1.80 | not run | rot, sim |
+| function_typical, function_corners (largest error) | <= 5.625 deg | ROT_TT_MAX | 2.69 | not run | rot, sim |
+| duty_cycle (stretch) | 47 to 53 % | ROT_TT_DUTY | 49.3 | not run | rot, sim |
+| wcell_phase_turn | <= 2 deg | 1.25 | 1.32 | 1.12 | wcell, CI |
+| quadrature_error, mean -+ 3 sigma of 24 samples | -4 to 4 deg | not met (pending) | | | quad, CI |
+| wakeup_time at 200 MHz | <= 1000 ns | 377.7 | 384.1 | 369.6 | wake, CI |
+| pd_current | <= 2 uA | | | 0.055 | pd, CI |
+| active_power at 250 MHz | <= 12 mW | 7.33 | | | power, CI |
+| limiter_startup | <= 100 ns | 30.8 | 40.3 | 23.0 | lstart, CI |
+| limiter_loop_margin | >= 45 deg | 70.9 | 69.1 | 76.0 | lloop, CI |
+| limiter_am_pm (own row, +-4 % of the sum's amplitude) | <= 0.27 deg | 0.093 | 0.211 | 0.002 | lamp, sim |
+| code_change_cycles_lost (own row, 300 MHz) | 0 | 0 | 0 | not run | fmax, sim |
+| top_frequency_pulses | 0 | 0 | 0 | not run | fmax, sim |
+| top_frequency_first_pulse | >= 0.9 | 1.004 | 1.002 | not run | fmax, sim |
+| top_frequency_hold (I-tap cycles, release to RDY) | >= 64 | 80 | 80 | not run | fmax, sim |
+| period_jitter (stretch, an estimate from .noise at 200 MHz) | <= 3 ps | 2.59 | 2.41 | **3.24** | jitter, CI |
 
-The function row at typical, the proof of this first cut, is met with a largest error of 2.81 deg. At ss_cold the
-errors repeat with a period of one quadrant (8 codes) and are largest next to the axes (codes 7, 8, 15, 16, 23, 24
-and 31, -5 to -8 deg). The first suspect is the common-mode step of the sums at each code change, which also stops
-the output at 300 MHz (below), but no run has shown that yet. The output duty cycle, a stretch row, falls to 44 %
-at ss_cold and 37 % at ff_hot. These rows stand in `signoff/pending`.
+Figures printed beside the rows:
 
-The quadrature error has a mean of 0.85 deg and a sigma of 0.60 deg. At 300 MHz and ss_cold the output stops for
-five cycles right after the code steps from 0 to 4 and then runs again. The sums' common mode moves with the number
-of units on the load, and at ss_cold the limiter does not reject that step (`doc/failures/code_step_dropout.rst`).
-The row stands in `signoff/pending`, and the fix is not built yet.
-
-Figures printed beside the rows, same runs:
-
-| figure | tt | ss_cold | ff_hot | bench |
+| figure | tt | ss_cold | ff_hot | bench, run |
 |---|---|---|---|---|
-| 3rd harmonic at the sum (budget <= -30 dBc) | -37.7 dBc | -36.2 dBc | -39.0 dBc | wcell |
-| largest gain error against m/15 | 0.96 % | 1.08 % | 1.18 % | wcell |
-| array tail Vds margin over 0.25 V | 86 mV | 58 mV | 117 mV | wcell |
-| V(ICTL) at 200 uA, -20 C | 0.74 V | 0.75 V | 0.72 V | tune |
-| ring tail Vds at 200 uA, -20 C (budget >= 0.25 V) | 0.33 V | **0.16 V** | 0.54 V | tune |
-| ring start after release | 1.12 ns | 1.87 ns | 0.88 ns | wake |
-| ICTL for 250 MHz | 80.1 uA | 118.9 uA | 55.9 uA | rot |
+| 3rd harmonic at the sum (budget <= -30 dBc) | -37.5 dBc | -35.7 dBc | -39.3 dBc | wcell, CI |
+| largest gain error against m/15 | 1.21 % | 1.03 % | 1.29 % | wcell, CI |
+| array tail Vds margin over 0.25 V | 83 mV | 58 mV | 113 mV | wcell, CI |
+| ring tail Vds at 200 uA, -20 C (budget >= 0.25 V) | 0.33 V | **0.16 V** | 0.54 V | tune, CI |
+| ring start after release | 1.16 ns | 1.82 ns | 0.87 ns | wake, CI |
+| bias line VBN_W settled after release | 70.7 ns | 78.4 ns | 62.7 ns | wake, CI |
+| sums' common-mode step at a code change | 2.8 mV | 7.1 mV | not run | fmax, sim |
+| phase settled within 1 deg after a code change | 33.6 ns | 83.2 ns | not run | fmax, sim |
+| ICTL for 250 MHz | 82.4 uA | 122.3 uA | 57.6 uA | rot, CI |
 
-The per-code error at tt is plotted in `doc/plots/rot_error_tt.png`.
+The phase rows at ss_cold, which the first cut missed (3.93 deg rms, 8.36 deg worst), are met after two repairs:
+the dump split across both sums, so a code change no longer moves the sums' common mode, and a limiter whose delay
+no longer follows its input's amplitude. The per-code error at tt is plotted in `doc/plots/rot_error_tt.png`.
 
-The ring tail headroom at ss_cold misses the architecture's budget (it is no row of the specification), and
-stands in `signoff/pending` as a finding of the project's own.
+The weighting cell's phase turn grew from about 0.4 to about 1.2 deg with the split dump, because every unit now
+sits on the sums and the units shared between the two sums load them more at low codes. At the crossing with high R
+and C it reaches 2.01 deg (`doc/crossings.rst`). The ring tail headroom at ss_cold misses the architecture's
+budget but not its row. Both stand in `signoff/pending` with the other open items.
 
 ## Verification
 
