@@ -68,17 +68,19 @@ column:
   netlist), made while the circuits were finished.
 
 That CI run did not finish cleanly. It shared the machine with six mismatch transients, and two of the three
-32-code transients (tt and ss_cold) were stopped by the bench's time limit before they printed. The figures of
-`rot` below come from single runs. `quad` failed in that run on a bench fault that is mended since (see
+32-code transients (tt and ss_cold) and `fmax` at ss_cold were stopped by the bench's time limit before they printed. The ss_cold figures
+of `rot` come from a single run, and a `make rot CORNER=tt` of this revision had not finished when the work stopped,
+so tt has no 32-code figure with the rebuilt limiter yet (the split dump with the first limiter gave 1.69 deg rms
+and 2.84 deg worst at tt). `doc/plots/rot_error_tt.png` is still the first cut's. `quad` failed in that run on a bench fault that is mended since (see
 `doc/failures/quad_window.rst`), and its 24 samples have not run again.
 
 | row | limit | tt | ss_cold | ff_hot | bench, run |
 |---|---|---|---|---|---|
 | tuning_low (highest of -20 and 85 C) | <= 200 MHz | 81.9 | 56.2 | 123.3 | tune, CI |
 | tuning_high (lowest of -20 and 85 C) | >= 300 MHz | 475.7 | 350.5 | 646.8 | tune, CI |
-| rms_phase_error | <= 3 deg | ROT_TT_RMS | 1.80 | not run | rot, sim |
-| function_typical, function_corners (largest error) | <= 5.625 deg | ROT_TT_MAX | 2.69 | not run | rot, sim |
-| duty_cycle (stretch) | 47 to 53 % | ROT_TT_DUTY | 49.3 | not run | rot, sim |
+| rms_phase_error | <= 3 deg | not recorded | 1.80 | 1.27 | rot: ss_cold sim, ff_hot CI |
+| function_typical, function_corners (largest error) | <= 5.625 deg | not recorded | 2.69 | 2.19 | rot, as above |
+| duty_cycle (stretch) | 47 to 53 % | not recorded | 49.3 | 50.3 | rot, as above |
 | wcell_phase_turn | <= 2 deg | 1.25 | 1.32 | 1.12 | wcell, CI |
 | quadrature_error, mean -+ 3 sigma of 24 samples | -4 to 4 deg | not met (pending) | | | quad, CI |
 | wakeup_time at 200 MHz | <= 1000 ns | 377.7 | 384.1 | 369.6 | wake, CI |
@@ -86,11 +88,11 @@ That CI run did not finish cleanly. It shared the machine with six mismatch tran
 | active_power at 250 MHz | <= 12 mW | 7.33 | | | power, CI |
 | limiter_startup | <= 100 ns | 30.8 | 40.3 | 23.0 | lstart, CI |
 | limiter_loop_margin | >= 45 deg | 70.9 | 69.1 | 76.0 | lloop, CI |
-| limiter_am_pm (own row, +-4 % of the sum's amplitude) | <= 0.27 deg | 0.093 | 0.211 | 0.002 | lamp, sim |
-| code_change_cycles_lost (own row, 300 MHz) | 0 | 0 | 0 | not run | fmax, sim |
-| top_frequency_pulses | 0 | 0 | 0 | not run | fmax, sim |
-| top_frequency_first_pulse | >= 0.9 | 1.004 | 1.002 | not run | fmax, sim |
-| top_frequency_hold (I-tap cycles, release to RDY) | >= 64 | 80 | 80 | not run | fmax, sim |
+| limiter_am_pm (own row, +-4 % of the sum's amplitude) | <= 0.27 deg | 0.093 | 0.211 | 0.002 | lamp, CI |
+| code_change_cycles_lost (own row, 300 MHz) | 0 | 0 | 0 | 0 | fmax: tt and ff_hot CI, ss_cold sim |
+| top_frequency_pulses | 0 | 0 | 0 | 0 | fmax, as above |
+| top_frequency_first_pulse | >= 0.9 | 1.004 | 1.002 | 0.995 | fmax, as above |
+| top_frequency_hold (I-tap cycles, release to RDY) | >= 64 | 80 | 80 | 76 | fmax, as above |
 | period_jitter (stretch, an estimate from .noise at 200 MHz) | <= 3 ps | 2.59 | 2.41 | **3.24** | jitter, CI |
 
 Figures printed beside the rows:
@@ -103,8 +105,8 @@ Figures printed beside the rows:
 | ring tail Vds at 200 uA, -20 C (budget >= 0.25 V) | 0.33 V | **0.16 V** | 0.54 V | tune, CI |
 | ring start after release | 1.16 ns | 1.82 ns | 0.87 ns | wake, CI |
 | bias line VBN_W settled after release | 70.7 ns | 78.4 ns | 62.7 ns | wake, CI |
-| sums' common-mode step at a code change | 2.8 mV | 7.1 mV | not run | fmax, sim |
-| phase settled within 1 deg after a code change | 33.6 ns | 83.2 ns | not run | fmax, sim |
+| sums' common-mode step at a code change | 2.8 mV | 7.1 mV | 1.4 mV | fmax, as above |
+| phase settled within 1 deg after a code change | 33.6 ns | 83.2 ns | not told (edges scatter) | fmax, as above |
 | ICTL for 250 MHz | 82.4 uA | 122.3 uA | 57.6 uA | rot, CI |
 
 The phase rows at ss_cold, which the first cut missed (3.93 deg rms, 8.36 deg worst), are met after two repairs:
