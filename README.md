@@ -69,18 +69,17 @@ column:
 
 That CI run did not finish cleanly. It shared the machine with six mismatch transients, and two of the three
 32-code transients (tt and ss_cold) and `fmax` at ss_cold were stopped by the bench's time limit before they printed. The ss_cold figures
-of `rot` come from a single run, and a `make rot CORNER=tt` of this revision had not finished when the work stopped,
-so tt has no 32-code figure with the rebuilt limiter yet (the split dump with the first limiter gave 1.69 deg rms
-and 2.84 deg worst at tt). `doc/plots/rot_error_tt.png` is still the first cut's. `quad` failed in that run on a bench fault that is mended since (see
+of `rot` come from a single run, and tt from one `make rot CORNER=tt` of the final circuits, which also wrote
+`doc/plots/rot_error_tt.png`. `quad` failed in that run on a bench fault that is mended since (see
 `doc/failures/quad_window.rst`), and its 24 samples have not run again.
 
 | row | limit | tt | ss_cold | ff_hot | bench, run |
 |---|---|---|---|---|---|
 | tuning_low (highest of -20 and 85 C) | <= 200 MHz | 81.9 | 56.2 | 123.3 | tune, CI |
 | tuning_high (lowest of -20 and 85 C) | >= 300 MHz | 475.7 | 350.5 | 646.8 | tune, CI |
-| rms_phase_error | <= 3 deg | not recorded | 1.80 | 1.27 | rot: ss_cold sim, ff_hot CI |
-| function_typical, function_corners (largest error) | <= 5.625 deg | not recorded | 2.69 | 2.19 | rot, as above |
-| duty_cycle (stretch) | 47 to 53 % | not recorded | 49.3 | 50.3 | rot, as above |
+| rms_phase_error | <= 3 deg | 1.48 | 1.80 | 1.27 | rot: tt `make rot`, ss_cold sim, ff_hot CI |
+| function_typical, function_corners (largest error) | <= 5.625 deg | 2.75 | 2.69 | 2.19 | rot, as above |
+| duty_cycle (stretch) | 47 to 53 % | 49.8 | 49.3 | 50.3 | rot, as above |
 | wcell_phase_turn | <= 2 deg | 1.25 | 1.32 | 1.12 | wcell, CI |
 | quadrature_error, mean -+ 3 sigma of 24 samples | -4 to 4 deg | not met (pending) | | | quad, CI |
 | wakeup_time at 200 MHz | <= 1000 ns | 377.7 | 384.1 | 369.6 | wake, CI |
