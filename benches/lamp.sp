@@ -1,18 +1,10 @@
-limiter delay against its input amplitude, driven through the weighting array
-
-* stage 0's amplitude and common mode at f_op, taken from the whole chain at tt, ss_cold and ff_hot and chosen
-* here by the supply of the corner
-.param tap_amp = {vdd < 1.7 ? 0.357 : (vdd > 1.9 ? 0.198 : 0.265)}
-.param tap_cm = {vdd < 1.7 ? 1.00 : (vdd > 1.9 ? 1.60 : 1.27)}
+* limiter delay against its input amplitude, driven through the weighting array
+* The body of the deck that benches/lamp.tcl runs: it puts the header, the cells and the parameters tap_amp and
+* tap_cm (stage 0's amplitude a side and common mode at f_op, from a run of the ring and the array at the corner)
+* in front of it.
 .param scale = 1
 .csparam fop = {f_op}
 .csparam supply = {vdd}
-.option klu
-
-* supply
-vdd VDD 0 {vdd}
-vss VSS 0 0
-vbench VDDB 0 {vdd}
 
 * bias pins fed by pfet mirrors on the bench supply
 iiref iref_diode 0 dc {iref}
@@ -185,5 +177,3 @@ echo "ampm_deg = $&ampm_deg"
 echo "duty_pct = $&duty_pct"
 echo "clock_duty_pct = $&clock_duty_pct"
 .endc
-
-.end

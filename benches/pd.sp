@@ -34,7 +34,8 @@ ctree TREE 0 {c_tree}
 
 .save i(vdd)
 .control
-tran 100p 2.21u
+* Asleep nothing moves fast, so the step may grow to 1 ns there; awake the ring's own error control keeps it short.
+tran 100p 2.21u 0 1n
 meas tran sleeping avg i(vdd) from=1.705u to=2.205u
 let i_pd_ua = -sleeping * 1e6
 echo "i_pd_ua = $&i_pd_ua"

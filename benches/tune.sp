@@ -67,7 +67,9 @@ cw_n3h N3H VSS 6f
 + v(xhi.x0.T) v(xhi.x1.T) v(xhi.x2.T) v(xhi.x3.T)
 
 .control
-tran 20p 330n
+* A 50 ps step gave the tuning figures within 0.15 %, the ring tail Vds within 0.2 mV and the I/Q skew within
+* 0.01 deg of a 20 ps step (tt, -20 C), at 45 % of its run time.
+tran 50p 330n
 let i_lo = v(P0L)-v(N0L)
 let i_hi = v(P0H)-v(N0H)
 let q_hi = v(P2H)-v(N2H)

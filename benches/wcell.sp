@@ -92,10 +92,12 @@ XGPN vdd lim_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 .control
 let nper = 8
 let tper = 1/fop
-let tstep = tper/200
+* 100 points a period: against 200 at tt every phase moved by at most 0.011 deg, the gain errors by 0.0004 %
+* and the 3rd harmonic by 0.012 dB, at about half the run time
+let tstep = tper/100
 let tsettle = 8*tper
 let tstop = tsettle + nper*tper
-let npts = nper*200
+let npts = nper*100
 let codes = vector(13) + 3
 let phase = vector(13)*0
 let gain = vector(13)*0

@@ -215,8 +215,9 @@ window in ``quad``), and R21 and R22 from a trial of the split dump on a copy of
      - The window is 6 %, above four sigma of that mismatch. The figure itself does not need it, because both codes
        share one transient.
      - ``quad``, 24 samples
-     - The CI run of this revision stopped three samples on the window, because the bench's fixed current had
-       been searched with the array's schematic. Mended, not yet rerun on 24 samples.
+     - The CI run of commit ec9adcf stopped three samples on the window, because the bench's fixed current had
+       been searched with the array's schematic. Mended; one ``signoff sim`` of ``quad`` at tt on 2026-12-23 (24
+       samples, extracted array): every I-tap frequency within the window, 239.7 to 264.9 MHz, sigma 2.6 %.
    * - R18
      - With the split dump a cell at m = 0 still drives both sums through its dump halves, and their mismatch
        leaks its own signal into the quadrature figure.
@@ -224,8 +225,8 @@ window in ``quad``), and R21 and R22 from a trial of the split dump on a copy of
      - The dump halves are built from the steered units' 4/0.5 fingers (bit 0: one 2/0.5 finger a half), so they
        match as the units do.
      - ``quad``, 24 samples
-     - CI run of this revision: 19 of 24 samples measured, -1.58 to 2.01 deg; the other five were lost to the
-       bench faults above. Not yet rerun on 24 samples (pending).
+     - One ``signoff sim`` of ``quad`` at tt on 2026-12-23 (24 samples, extracted array): -1.37 to 2.13 deg,
+       sigma 0.90 deg, -2.35 to 3.06 deg as mean -+ 3 sigma against -4 to 4 deg. Met.
    * - R19
      - With the full current in R_L the sums fall about twice as far at wake, through the limiter's input coupling.
      - risk

@@ -39,8 +39,15 @@ proc bench::header {title} {
 }
 
 # a PMOS mirror output on the bench supply, 1 pF at the pin
+# value is a number or a parameter of the header (iref, 20 uA); the mirror is sized like the plain decks'
 proc bench::current_source {name pin value} {
-    set width [expr {$value > 5e-5 ? 100 : 20}]
+    if {[string is double -strict $value]} {
+        set width [expr {$value > 5e-5 ? 100 : 20}]
+    } elseif {$value eq "iref"} {
+        set width 20
+    } else {
+        error "current_source: $value is neither a number nor iref"
+    }
     set fingers [expr {$width / 10}]
     set device "sky130_fd_pr__pfet_01v8 w=$width l=1 nf=$fingers ad=[expr {$width * 0.29}] as=[expr {$width * 0.29}] pd=[expr {2 * $width + 0.58 * $fingers}] ps=[expr {2 * $width + 0.58 * $fingers}]"
     return [join [list \
@@ -142,13 +149,29 @@ proc bench::ring_deck {ictl} {
     lappend lines ".save v(xcore.P0) v(xcore.N0)"
     lappend lines ".control" [tran 340e-9] "let i_tap = v(xcore.P0) - v(xcore.N0)" \
         "meas tran span trig i_tap val=0 td=200n rise=1 targ i_tap val=0 td=200n rise=21" \
-        "let frequency = 20 / span" {echo "frequency_hz = $&frequency"} ".endc"
+        "let frequency = 20 / span" {echo "frequency_hz = $&frequency"} \
+        "meas tran p0_max max v(xcore.P0) from=200n to=340n" "meas tran p0_min min v(xcore.P0) from=200n to=340n" \
+        "meas tran p0_avg avg v(xcore.P0) from=200n to=340n" "let tap_amp = (p0_max - p0_min) / 2" \
+        {echo "tap_amp_v = $&tap_amp"} {echo "tap_cm_v = $&p0_avg"} ".endc"
     return [join $lines \n]
 }
 
+# the last ring run's figures: frequency_hz, and stage 0's amplitude a side and common mode at code 0
+namespace eval bench { variable last_ring {} }
+
 proc bench::ring_frequency {ictl} {
+    variable last_ring
     set text [run ring_[incr ::bench::runs] [ring_deck $ictl]]
-    return [dict get [figures $text frequency_hz] frequency_hz]
+    set last_ring [figures $text {frequency_hz tap_amp_v tap_cm_v}]
+    return [dict get $last_ring frequency_hz]
+}
+
+proc bench::last_ring {} {
+    variable last_ring
+    if {$last_ring eq {}} {
+        fail "no ring run has been made"
+    }
+    return $last_ring
 }
 
 # secant on log frequency against log current, limited by count

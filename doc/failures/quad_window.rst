@@ -18,6 +18,8 @@ Fix
 
 The control current is the rot bench's search with the extracted array (82.35 uA), code 8's window starts at
 370 ns, the transient stops at 410 ns, and the deck stops with an error when an OUT edge is not found after its I-tap
-edge. The fixed bench has run on two samples only; the 24-sample row stands in ``signoff/pending`` until CI reruns
-it. The spread of the I-tap frequency over the samples (about 2.7 % sigma in that run) is larger than the 1.0 to
-1.4 % that the plan assumed for the 6 % window.
+edge. The fixed bench ran its 24 samples twice: in the CI run of commit 7a678a6, where the row was met (that run's
+figures were not kept here), and in one ``signoff sim signoff/diophase.toml quad --corner tt`` of the same circuits
+on 2026-12-23, which gave a quadrature error of -1.37 to 2.13 deg (sigma 0.90 deg), -2.35 to 3.06 deg as mean -+ 3
+sigma, against -4 to 4 deg. The I-tap frequency ran 239.7 to 264.9 MHz over the samples (sigma 6.55 MHz, 2.6 %),
+all within the 6 % window, but the spread is larger than the 1.0 to 1.4 % that the plan assumed for that window.

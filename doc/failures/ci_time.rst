@@ -1,0 +1,39 @@
+CI wall time
+============
+
+The architecture's budget is the whole CI, faults included, within 30 min on 8 cores. The first cut's CI took
+23.8 min; with the extracted array, the rebuilt limiter, the code-change sequence of ``fmax``, ``lamp``, ``jitter``
+and the planted faults it took 3378 s (56 min) in the CI run of commit 7a678a6 on a quiet 8-core machine.
+
+Cause
+-----
+
+Whole-circuit transients with the logic (``rot``, ``fmax``, ``wake``, ``power``, ``lstart``, ``pd``) take most of
+the CPU. In a profile of the first 150 ns of the 32-code deck at tt (``rusage all``) the matrix load was 74 % of
+the run, about 8.8 ms an iteration, against 3.4 ms on the analog chain alone, at the same number of time points.
+Each iteration evaluates about 2070 transistors, 1533 of them the logic's kit cells and 318 the extracted array's
+fingers (76 devices on its schematic). The 32-code transient alone then takes 1601 to 1693 s of one thread
+(``doc/mismatch.rst``), so it is the critical path even with a core to itself. ``signoff`` also dispatches the
+benches in the order of their rows, the specification's first and the project's own after them, so ``fmax`` and
+``lamp``, which only feed the project's rows, start when the others have left the queue, and the planted faults run
+after the main pass.
+
+Attempts
+--------
+
+1. Commit ec9adcf: ``.option klu`` in every transient deck, the 32-code sweep starting near RDY, the wake, power and
+   lstart transients cut to what their rows need, ``quad``'s windows cut. CI of 7a678a6: 3378 s.
+2. This revision: each bench's step checked against a finer run and widened where the figures stayed put.
+   ``pd`` lets the step grow to 1 ns once asleep (15.0 min to 4.1 min of one thread at ff_hot, 0.0547 and 0.0545 uA);
+   ``tune`` uses a 50 ps step (243 s to 109 s at tt, -20 C; figures within 0.15 %); ``wcell`` takes 100 points a
+   period instead of 200 (phases within 0.011 deg, about half the time). ``lamp`` grew by two ring runs a corner,
+   about three minutes of one thread, to take its drive from the ring at the corner
+   (``doc/failures/lamp_fixed_amplitude.rst``).
+3. Simulator options, tried on one ``quad`` sample at tt against a 25 ps reference step and rejected: device
+   bypass (``.option bypass=1``) saved about 14 % on the whole circuit but moved the I-tap phase by 0.6 deg; a
+   200 ps largest step cut the time points by 12 % without a shorter run time in that trial.
+
+Not tried: a project extraction of the array with its fingers merged (``extracted`` in the cell's entry), which would
+take about 240 transistors out of every iteration (about 12 %), and a logic with fewer flops. Neither brings the
+32-code transient near the 12 min budget or the CI near 30 min, so the budget stands in ``signoff/pending``
+(``ci_wall_time``, ``rot_cpu_time``) with the figure of the last CI run.
