@@ -4,8 +4,9 @@ Design review
 This table keeps the faults found in the plan before any circuit was drawn (R1 to R13) and the three cases of the
 second review of the plan (C1 to C3). Each row gives the failing case, its severity, the fix that is in the design,
 and the bench or test that covers it. The last column says whether that bench has run, where and with what result.
-Every run named here is a schematic run of this revision, one bench at one corner. A bench that has not run covers
-nothing so far, and its row stays open.
+Each result names its run: one bench at one corner (``signoff sim``), a study, or the CI run of a named commit. The
+weighting array is extracted in every run since it was drawn; the other blocks are schematics. A bench that has not
+run covers nothing so far, and its row stays open.
 
 Severity is one of: breaks a row of the specification (*breaks*), leaves a row without margin (*risk*), or corrupts
 a measurement (*measurement*).
@@ -113,8 +114,9 @@ First review of the plan
      - ``quad`` runs without the logic; the f_op search runs on bias, ring, array and limiter alone; the transients
        take their step from ngspice's error control.
      - CI wall time printed by ``.ci/run``
-     - One ``rot`` run takes about 15 min of one thread at tt, above the 12 min budget (pending, ``rot_cpu_time``).
-       See the note on the transient step.
+     - First cut: one ``rot`` run took about 15 min of one thread at tt, above the 12 min budget. With the
+       extracted array and the rebuilt limiter, CI of commit 645a6be: 1641 s at tt, and the whole CI 2959 s
+       (pending, ``rot_cpu_time`` and ``ci_wall_time``; see R20).
 
 Second review of the plan
 -------------------------
@@ -136,8 +138,9 @@ Second review of the plan
        and 4. Row ``top_frequency_pulses`` requires one full-swing OUT pulse per I-tap cycle in each code's settled
        window.
      - ``fmax``, every corner
-     - Holds: 0 missed cycles at tt and ff_hot, but 5 at ss_cold, where OUT stops for five cycles right after the
-       code steps from 0 to 4 (see the note on the output lost after a code step). Still open (pending).
+     - First cut: 0 missed cycles at tt and ff_hot, but 5 at ss_cold, where OUT stopped for five cycles right
+       after the code stepped from 0 to 4 (see the note on the output lost after a code step). After the split
+       dump and the rebuilt limiter, CI of commit 645a6be: 0 at every corner. Met.
    * - C2
      - A PH change during the wake hold can cut the first OUT pulse short and clock the counter with a runt.
      - breaks
@@ -197,9 +200,8 @@ window in ``quad``), and R21 and R22 from a trial of the split dump on a copy of
        parked at VDD with its nfet path open in sleep. CLK_INT reaches the logic's clock pins through a
        two-inverter buffer of its own, and the NAND and the driver are sized for equal rise and fall.
      - ``rot`` prints ``duty_pct``; ``lamp`` prints the duty of the limiter alone; ``pd`` at ff_hot
-     - ``lamp``: duty of OUT 49.8, 49.5 and 50.3 % at tt, ss_cold and ff_hot. ``rot`` at ss_cold: 49.3 %.
-       ``pd`` at ff_hot: 0.054 uA, the replica costs nothing asleep. Each is one ``signoff sim`` run of this
-       revision. ``rot`` at tt: see the README; ff_hot has not run with the rebuilt limiter.
+     - CI of commit 645a6be: ``lamp`` duty of OUT 49.8, 49.5 and 50.3 % at tt, ss_cold and ff_hot; ``rot`` 49.8,
+       49.3 and 50.4 %; ``pd`` at ff_hot 0.0545 uA, so the replica costs nothing measurable asleep. Met.
    * - R16
      - ``quad`` and ``pd`` carry a fixed control current from an earlier search, so a circuit change moves their
        frequency unseen.
@@ -240,8 +242,9 @@ window in ``quad``), and R21 and R22 from a trial of the split dump on a copy of
      - ``.option klu`` in every transient deck (not in ``.noise`` decks), the 32-code sweep starting near RDY,
        ``quad``'s windows cut to what settling needs, the wake, power and lstart transients cut to what their rows need, ``.ci/run`` prints its slowest runs.
      - CI wall time and the slowest runs printed by ``.ci/run``
-     - Not shown yet. The CI run of this revision shared the machine with other runs, and two 32-code transients
-       reached the bench's 40 minute limit; the limit is now 60 minutes.
+     - Not met. CI of commit 645a6be on a clean clone, quiet 8-core machine: 2959 s (49 min), exit 0; the 32-code
+       transient at ss_cold alone 1801 s, ``fmax`` 1169 to 1378 s starting 21 min in. Three attempts and the
+       bound in ``doc/failures/ci_time.rst``; pending (``ci_wall_time``, ``rot_cpu_time``).
    * - R21
      - The limiter's delay follows its input's amplitude: about 0.7 deg per % at ss_cold against a budget of
        0.27 deg over +-4 %, so codes with less amplitude come out late (6.64 deg worst in the trial).
@@ -255,16 +258,17 @@ window in ``quad``), and R21 and R22 from a trial of the split dump on a copy of
      - Split dump alone, first-cut limiter, extracted array (``rot``, this revision before the limiter change):
        2.63 deg rms and 6.37 deg worst (code 5) at ss_cold, 1.69 and 2.84 deg at tt. With the rebuilt limiter: ``lamp`` 0.093, 0.211 and 0.002 deg at tt, ss_cold and ff_hot (first cut
        on the same bench 1.75, 5.60 and 3.71 deg); ``lloop`` 70.9, 69.1 and 76.0 deg; ``rot`` at ss_cold
-       1.80 deg rms and 2.69 deg worst. ``rot`` at tt: see the README. ff_hot has not run with the rebuilt
-       limiter.
+       1.80 deg rms and 2.69 deg worst. CI of commit 645a6be, ``lamp`` driven from the ring at its corner:
+       0.097, 0.225 and 0.003 deg; ``rot`` 1.54, 1.80 and 1.26 deg rms, 2.57, 2.72 and 2.12 deg worst at tt,
+       ss_cold and ff_hot. Met.
    * - R22
      - After a 180 deg code change at 300 MHz and ss_cold OUT stopped for 2 to 4 cycles, and no row counted it.
      - breaks
      - The limiter repair of R21.
      - ``fmax``: row ``code_change_cycles_lost`` (none, every corner) over changes of one step, 90 deg and
        180 deg both ways; ``settle_ns`` printed
-     - ``fmax`` with the rebuilt limiter and the extracted array: no cycle lost at tt and ss_cold; the sums'
-       common mode moves 2.8 and 7.1 mV. ff_hot has not run.
+     - CI of commit 645a6be: no cycle lost at any corner; the sums' common mode moves 2.8, 7.1 and 1.4 mV at
+       tt, ss_cold and ff_hot; the slowest change settles within 1 deg in 38.6 ns at tt and 32.9 ns at ff_hot. Met.
 
 Review of the limiter change
 ----------------------------
@@ -314,5 +318,6 @@ ff_hot, 71 to 80 deg of loop margin and a faster start from sleep, and reported 
      - measurement
      - ``fmax`` holds each code long enough to settle, or says that it had not settled.
      - ``fmax`` at every corner, with the logic
-     - ``fmax`` holds the 90 and 180 deg codes 150 ns. At tt the phase settled within 1 deg in 33.6 ns and at
-       ss_cold in 83.2 ns (extracted array, rebuilt limiter). ff_hot has not run.
+     - ``fmax`` holds the 90 and 180 deg codes 150 ns. CI of commit 645a6be: the slowest change settled within
+       1 deg in 38.6 ns at tt and 32.9 ns at ff_hot; at ss_cold the edges of two changes scatter by up to 1.13 deg
+       about a steady phase, so ``fmax`` says it cannot tell, and the other changes settled in 13.0 to 116.6 ns.

@@ -37,3 +37,11 @@ Not tried: a project extraction of the array with its fingers merged (``extracte
 take about 240 transistors out of every iteration (about 12 %), and a logic with fewer flops. Neither brings the
 32-code transient near the 12 min budget or the CI near 30 min, so the budget stands in ``signoff/pending``
 (``ci_wall_time``, ``rot_cpu_time``) with the figure of the last CI run.
+
+Result
+------
+
+CI of commit 645a6be, a clean clone with an empty HOME on the quiet 8-core machine, 2026-12-23: exit 0 after 2959 s
+(49 min, from 3378 s). The 32-code transients took 1641, 1801 and 1550 s at tt, ss_cold and ff_hot from the start;
+``fmax`` started 1289 s in and took 1169 to 1378 s, so the main pass ended at 2670 s; the planted limiter fault
+then took 180 s and ``dp_warray.toml`` about 85 s. The budget stays unmet.

@@ -59,63 +59,70 @@ successive falling-edge samples that agree. A high phase in progress can be cut 
 ## Results
 
 The weighting array is drawn and simulated from its extraction (capacitance only). Every other block is on its
-schematic. No figure comes from the model, which is not built yet. Corners are the specification's: tt (1.8 V,
-27 C), ss_cold (1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The runs are named in the last
-column:
+schematic, and the logic runs as the kit's cell transistors. No figure comes from the model, which is not built
+yet. Corners are the specification's: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C) and ff_hot (1.98 V,
+85 C, low R and C). Every figure below comes from one run, the `signoff run` of `.ci/run` on a clean clone of commit
+645a6be with an empty HOME, on the quiet 8-core machine, one ngspice thread a run (2026-12-23). It ended SIGNOFF OPEN
+on `diophase.toml` (17 of 24 items passed, every failure under a pending row) and SIGNOFF PASS on `dp_warray.toml`,
+with exit 0 after 2959 s.
 
-- CI: the `signoff run` of `.ci/run` on a clean clone of commit ec9adcf, one ngspice thread a run.
-- sim: one `signoff sim signoff/diophase.toml BENCH --corner CORNER` run of the same circuits (the limiter's final
-  netlist), made while the circuits were finished.
-
-That CI run did not finish cleanly. It shared the machine with six mismatch transients, and two of the three
-32-code transients (tt and ss_cold) and `fmax` at ss_cold were stopped by the bench's time limit before they printed. The ss_cold figures
-of `rot` come from a single run, and tt from one `make rot CORNER=tt` of the final circuits, which also wrote
-`doc/plots/rot_error_tt.png`. `quad` failed in that run on a bench fault that is mended since (see
-`doc/failures/quad_window.rst`), and its 24 samples have not run again.
-
-| row | limit | tt | ss_cold | ff_hot | bench, run |
+| row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| tuning_low (highest of -20 and 85 C) | <= 200 MHz | 81.9 | 56.2 | 123.3 | tune, CI |
-| tuning_high (lowest of -20 and 85 C) | >= 300 MHz | 475.7 | 350.5 | 646.8 | tune, CI |
-| rms_phase_error | <= 3 deg | 1.48 | 1.80 | 1.27 | rot: tt `make rot`, ss_cold sim, ff_hot CI |
-| function_typical, function_corners (largest error) | <= 5.625 deg | 2.75 | 2.69 | 2.19 | rot, as above |
-| duty_cycle (stretch) | 47 to 53 % | 49.8 | 49.3 | 50.3 | rot, as above |
-| wcell_phase_turn | <= 2 deg | 1.25 | 1.32 | 1.12 | wcell, CI |
-| quadrature_error, mean -+ 3 sigma of 24 samples | -4 to 4 deg | not met (pending) | | | quad, CI |
-| wakeup_time at 200 MHz | <= 1000 ns | 377.7 | 384.1 | 369.6 | wake, CI |
-| pd_current | <= 2 uA | | | 0.055 | pd, CI |
-| active_power at 250 MHz | <= 12 mW | 7.33 | | | power, CI |
-| limiter_startup | <= 100 ns | 30.8 | 40.3 | 23.0 | lstart, CI |
-| limiter_loop_margin | >= 45 deg | 70.9 | 69.1 | 76.0 | lloop, CI |
-| limiter_am_pm (own row, +-4 % of the sum's amplitude) | <= 0.27 deg | 0.093 | 0.211 | 0.002 | lamp, CI |
-| code_change_cycles_lost (own row, 300 MHz) | 0 | 0 | 0 | 0 | fmax: tt and ff_hot CI, ss_cold sim |
-| top_frequency_pulses | 0 | 0 | 0 | 0 | fmax, as above |
-| top_frequency_first_pulse | >= 0.9 | 1.004 | 1.002 | 0.995 | fmax, as above |
-| top_frequency_hold (I-tap cycles, release to RDY) | >= 64 | 80 | 80 | 76 | fmax, as above |
-| period_jitter (stretch, an estimate from .noise at 200 MHz) | <= 3 ps | 2.59 | 2.41 | **3.24** | jitter, CI |
+| tuning_low (highest of -20 and 85 C) | <= 200 MHz | 81.9 | 56.2 | 123.3 | tune |
+| tuning_high (lowest of -20 and 85 C) | >= 300 MHz | 475.0 | 350.4 | 644.5 | tune |
+| rms_phase_error | <= 3 deg | 1.54 | 1.80 | 1.26 | rot |
+| function_typical, function_corners (largest error) | <= 5.625 deg | 2.57 | 2.72 | 2.12 | rot |
+| duty_cycle (stretch) | 47 to 53 % | 49.8 | 49.3 | 50.4 | rot |
+| wcell_phase_turn | <= 2 deg | 1.25 | 1.32 | 1.12 | wcell |
+| quadrature_error, mean -+ 3 sigma of 24 samples | -4 to 4 deg | -2.35 to 3.06 | | | quad |
+| wakeup_time at 200 MHz | <= 1000 ns | 377.7 | 384.1 | 369.6 | wake |
+| pd_current | <= 2 uA | | | 0.0545 | pd |
+| active_power at 250 MHz | <= 12 mW | 7.31 | | | power |
+| limiter_startup | <= 100 ns | 30.8 | 40.3 | 23.0 | lstart |
+| limiter_loop_margin | >= 45 deg | 70.9 | 69.1 | 76.0 | lloop |
+| limiter_am_pm (own row, +-4 % of the sum's amplitude) | <= 0.27 deg | 0.097 | 0.225 | 0.003 | lamp |
+| code_change_cycles_lost (own row, 300 MHz) | 0 | 0 | 0 | 0 | fmax |
+| top_frequency_pulses | 0 | 0 | 0 | 0 | fmax |
+| top_frequency_first_pulse | >= 0.9 | 1.005 | 1.002 | 0.998 | fmax |
+| top_frequency_hold (I-tap cycles, release to RDY) | >= 64 | 80 | 80 | 76 | fmax |
+| period_jitter (stretch, an estimate from .noise at 200 MHz) | <= 3 ps | 2.59 | 2.41 | **3.24** | jitter |
 
-Figures printed beside the rows:
+Figures printed beside the rows, from the same run:
 
-| figure | tt | ss_cold | ff_hot | bench, run |
+| figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| 3rd harmonic at the sum (budget <= -30 dBc) | -37.5 dBc | -35.7 dBc | -39.3 dBc | wcell, CI |
-| largest gain error against m/15 | 1.21 % | 1.03 % | 1.29 % | wcell, CI |
-| array tail Vds margin over 0.25 V | 83 mV | 58 mV | 113 mV | wcell, CI |
-| ring tail Vds at 200 uA, -20 C (budget >= 0.25 V) | 0.33 V | **0.16 V** | 0.54 V | tune, CI |
-| ring start after release | 1.16 ns | 1.82 ns | 0.87 ns | wake, CI |
-| bias line VBN_W settled after release | 70.7 ns | 78.4 ns | 62.7 ns | wake, CI |
-| sums' common-mode step at a code change | 2.8 mV | 7.1 mV | 1.4 mV | fmax, as above |
-| phase settled within 1 deg after a code change | 33.6 ns | 83.2 ns | not told (edges scatter) | fmax, as above |
-| ICTL for 250 MHz | 82.4 uA | 122.3 uA | 57.6 uA | rot, CI |
+| 3rd harmonic at the sum (budget <= -30 dBc) | -37.5 dBc | -35.7 dBc | -39.3 dBc | wcell |
+| largest gain error against m/15 | 1.21 % | 1.03 % | 1.29 % | wcell |
+| array tail Vds margin over 0.25 V | 83 mV | 58 mV | 113 mV | wcell |
+| ring tail Vds at 200 uA, -20 C (budget >= 0.25 V) | 0.33 V | **0.16 V** | 0.54 V | tune |
+| ring start after release | 1.16 ns | 1.82 ns | 0.81 ns | wake |
+| bias line VBN_W settled after release | 70.8 ns | 78.4 ns | 62.6 ns | wake |
+| sums' common-mode step at a code change | 2.8 mV | 7.1 mV | 1.4 mV | fmax |
+| phase settled within 1 deg after a code change, slowest change | 38.6 ns | not told (edges scatter) | 32.9 ns | fmax |
+| stage 0's amplitude a side at f_op, code 0 | 276 mV | 379 mV | 204 mV | lamp |
+| ICTL for 250 MHz | 82.3 uA | 122.3 uA | 57.6 uA | rot |
+| I-tap frequency over the 24 quad samples at 82.35 uA | 239.7 to 264.9 MHz, sigma 2.6 % | | | quad |
+
+At ss_cold the per-change table of `fmax` gives settling times of 13.0 to 116.6 ns where it can tell them; after
+two of the 90 and 180 deg changes the edges scatter by up to 1.13 deg about a steady phase, so settling within 1
+deg is not told there. A 180 deg change may come out as one period of 1.5 or of 0.5 I-tap periods: at ss_cold the
+change from code 4 to 20 gave one full-swing rise more than a later edge would (the table's -1), the other corners
+and the change back gave the longer period.
 
 The phase rows at ss_cold, which the first cut missed (3.93 deg rms, 8.36 deg worst), are met after two repairs:
 the dump split across both sums, so a code change no longer moves the sums' common mode, and a limiter whose delay
-no longer follows its input's amplitude. The per-code error at tt is plotted in `doc/plots/rot_error_tt.png`.
+no longer follows its input's amplitude. The per-code error at tt from one `make rot CORNER=tt` of commit 7a678a6
+is plotted in `doc/plots/rot_error_tt.png` (1.48 deg rms; this revision's reference mirror for IREF moved it to
+1.54 deg, see `doc/failures/bench_iref_mirror.rst`).
+
+Five fixed-seed mismatch samples of the 32-code transient at tt (`make rot-mismatch`, `doc/mismatch.rst`) gave
+1.47 to 1.76 deg rms and 2.41 to 3.40 deg worst, and duty cycles of 48.4 to 52.9 %.
 
 The weighting cell's phase turn grew from about 0.4 to about 1.2 deg with the split dump, because every unit now
 sits on the sums and the units shared between the two sums load them more at low codes. At the crossing with high R
 and C it reaches 2.01 deg (`doc/crossings.rst`). The ring tail headroom at ss_cold misses the architecture's
-budget but not its row. Both stand in `signoff/pending` with the other open items.
+budget but not its row. The CI took 49 min against the architecture's 30 min (`doc/failures/ci_time.rst`). These
+stand in `signoff/pending` with the other open items.
 
 ## Verification
 
