@@ -135,7 +135,11 @@ The benches are in `benches/`: plain ngspice decks where no search is needed, an
 (`benches/lib/bench.tcl`) where the control current is first searched for the wanted frequency on the analog chain
 alone. Transient decks run with KLU, the `.noise` deck of the jitter estimate without it. The phase, wake, start and
 code-change measurements are the Python package `python/diophase`, with pytest cases in `tests/` and their inputs in
-`tests/cases/`. The planted faults are patches in `tests/faults/`.
+`tests/cases/`. The planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the
+project. In the CI run of commit 645a6be both were caught: the limiter with its complementary stage's nfet half
+crossed fails `limiter_am_pm` at ss_cold (0.90 deg) and ff_hot (0.88 deg), though at tt it stays within the row
+(0.19 deg, with the duty at 65 %), and the array drawn with one steering slot swapped (a bit-3 unit in every row on the other gate and sum) fails LVS in
+`dp_warray.toml`.
 
 Two studies run outside CI. `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges (`studies/crossings.toml`, recorded in `doc/crossings.rst`). `make rot-mismatch` runs the
