@@ -6,7 +6,7 @@ lassign [bench::operating_point [bench::param f_slow]] ictl frequency
 # KLU breaks .noise, so these decks keep the sparse solver
 regsub { klu} [bench::header "period jitter at f_slow, an estimate from .noise of one ring stage"] {} header
 set ring [list $header]
-lappend ring [bench::current_source ictl ICTL $ictl] [bench::current_source iref IREF {iref}]
+lappend ring [bench::current_source ictl ICTL $ictl] [bench::current_source iref IREF [bench::param iref]]
 
 # awake at the operating point, one short sleep at 1 ns so the kick starts the ring
 lappend ring [bench::logic_input PD 0 {1e-9 1 2e-9 0}]

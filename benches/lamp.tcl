@@ -10,7 +10,7 @@ set common [dict get $ring tap_cm_v]
 puts "tap_amp_mv = [format %.2f [expr {$amplitude * 1e3}]]"
 puts "tap_cm_v = [format %.4f $common]"
 
-set body [read [set channel [open [file join $bench::root benches lamp.sp]]]][close $channel]
+set body [bench::read_text [file join $bench::root benches lamp.sp]]
 set deck [list [bench::header "limiter delay against its input amplitude, driven through the weighting array"]]
 lappend deck ".param tap_amp = [format %.6g $amplitude]" ".param tap_cm = [format %.6g $common]" $body
 set text [bench::run lamp [join $deck \n]]

@@ -38,16 +38,12 @@ proc bench::header {title} {
     return [join $lines \n]
 }
 
-# a PMOS mirror output on the bench supply, 1 pF at the pin
-# value is a number or a parameter of the header (iref, 20 uA); the mirror is sized like the plain decks'
+# a PMOS mirror output on the bench supply, 1 pF at the pin, sized like the plain decks' mirrors
 proc bench::current_source {name pin value} {
-    if {[string is double -strict $value]} {
-        set width [expr {$value > 5e-5 ? 100 : 20}]
-    } elseif {$value eq "iref"} {
-        set width 20
-    } else {
-        error "current_source: $value is neither a number nor iref"
+    if {![string is double -strict $value]} {
+        error "current_source: $value is not a number"
     }
+    set width [expr {$value > 5e-5 ? 100 : 20}]
     set fingers [expr {$width / 10}]
     set device "sky130_fd_pr__pfet_01v8 w=$width l=1 nf=$fingers ad=[expr {$width * 0.29}] as=[expr {$width * 0.29}] pd=[expr {2 * $width + 0.58 * $fingers}] ps=[expr {2 * $width + 0.58 * $fingers}]"
     return [join [list \
@@ -90,6 +86,13 @@ proc bench::spiceinit {} {
     }
 }
 
+proc bench::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc bench::run {name text} {
     spiceinit
     set deck [file join [dir] $name.sp]
@@ -102,7 +105,7 @@ proc bench::run {name text} {
     cd [dir]
     set status [catch {exec ngspice -b $name.sp >& $log} message]
     cd $here
-    set text [read [set channel [open $log]]][close $channel]
+    set text [read_text $log]
     if {$status} {
         fail "ngspice failed on $deck ($message); see $log"
     }
@@ -142,7 +145,7 @@ proc bench::python {args} {
 # the analog chain without the logic at code 0, output gated off
 proc bench::ring_deck {ictl} {
     set lines [list [header "ring frequency at ICTL = $ictl"]]
-    lappend lines [current_source ictl ICTL $ictl] [current_source iref IREF {iref}]
+    lappend lines [current_source ictl ICTL $ictl] [current_source iref IREF [param iref]]
     lappend lines [logic_input PD 1 {5e-9 0}]
     lappend lines "xcore VDD VSS ICTL IREF PD VSS VSS VDD VDD VDD VDD VSS VSS VSS VSS VSS CLK_INT OUT dp_core"
     lappend lines [tree_load]
@@ -202,7 +205,7 @@ proc bench::search_ictl {target} {
 
 # the macro with its sources and the tree load
 proc bench::macro {ictl pd_levels phase_levels} {
-    set lines [list [current_source ictl ICTL $ictl] [current_source iref IREF {iref}]]
+    set lines [list [current_source ictl ICTL $ictl] [current_source iref IREF [param iref]]]
     lappend lines [logic_input PD 1 $pd_levels]
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         set levels {}

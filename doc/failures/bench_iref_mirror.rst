@@ -16,6 +16,7 @@ size, its capacitance at the pin and its compliance differed from the decks'.
 Fix
 ---
 
-``bench::current_source`` sizes a numeric value as before, gives the parameter ``iref`` the decks' 20 um mirror,
-and stops with an error on any other word. Found while reading a ring run's deck on 2026-12-23; every command bench
-runs with the smaller mirror from that commit on.
+The command benches pass IREF as the number the corner gives (``bench::param iref``), so the mirror takes the
+decks' 20 um, and ``bench::current_source`` stops with an error on any value that is not a number. Found while
+reading a ring run's deck on 2026-12-23 (first mended with a special case for the word ``iref``, then at the
+callers).
