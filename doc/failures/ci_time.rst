@@ -45,3 +45,6 @@ CI of commit 645a6be, a clean clone with an empty HOME on the quiet 8-core machi
 (49 min, from 3378 s). The 32-code transients took 1641, 1801 and 1550 s at tt, ss_cold and ff_hot from the start;
 ``fmax`` started 1289 s in and took 1169 to 1378 s, so the main pass ended at 2670 s; the planted limiter fault
 then took 180 s and ``dp_warray.toml`` about 85 s. The budget stays unmet.
+
+The CI of commit b1af72b, after a bench change that leaves every run's length as it was, took 2914 s (the
+32-code transients 1459, 1606 and 1392 s, ``fmax`` 1205 to 1447 s).

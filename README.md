@@ -62,16 +62,16 @@ The weighting array is drawn and simulated from its extraction (capacitance only
 schematic, and the logic runs as the kit's cell transistors. No figure comes from the model, which is not built
 yet. Corners are the specification's: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C) and ff_hot (1.98 V,
 85 C, low R and C). Every figure below comes from one run, the `signoff run` of `.ci/run` on a clean clone of commit
-645a6be with an empty HOME, on the quiet 8-core machine, one ngspice thread a run (2026-12-23). It ended SIGNOFF OPEN
+b1af72b with an empty HOME, on the quiet 8-core machine, one ngspice thread a run (2026-12-23). It ended SIGNOFF OPEN
 on `diophase.toml` (17 of 24 items passed, every failure under a pending row) and SIGNOFF PASS on `dp_warray.toml`,
-with exit 0 after 2959 s.
+with exit 0 after 2914 s.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | tuning_low (highest of -20 and 85 C) | <= 200 MHz | 81.9 | 56.2 | 123.3 | tune |
 | tuning_high (lowest of -20 and 85 C) | >= 300 MHz | 475.0 | 350.4 | 644.5 | tune |
-| rms_phase_error | <= 3 deg | 1.54 | 1.80 | 1.26 | rot |
-| function_typical, function_corners (largest error) | <= 5.625 deg | 2.57 | 2.72 | 2.12 | rot |
+| rms_phase_error | <= 3 deg | 1.49 | 1.84 | 1.26 | rot |
+| function_typical, function_corners (largest error) | <= 5.625 deg | 2.50 | 2.94 | 2.12 | rot |
 | duty_cycle (stretch) | 47 to 53 % | 49.8 | 49.3 | 50.4 | rot |
 | wcell_phase_turn | <= 2 deg | 1.25 | 1.32 | 1.12 | wcell |
 | quadrature_error, mean -+ 3 sigma of 24 samples | -4 to 4 deg | -2.35 to 3.06 | | | quad |
@@ -80,10 +80,10 @@ with exit 0 after 2959 s.
 | active_power at 250 MHz | <= 12 mW | 7.31 | | | power |
 | limiter_startup | <= 100 ns | 30.8 | 40.3 | 23.0 | lstart |
 | limiter_loop_margin | >= 45 deg | 70.9 | 69.1 | 76.0 | lloop |
-| limiter_am_pm (own row, +-4 % of the sum's amplitude) | <= 0.27 deg | 0.097 | 0.225 | 0.003 | lamp |
+| limiter_am_pm (own row, +-4 % of the sum's amplitude) | <= 0.27 deg | 0.097 | 0.226 | 0.003 | lamp |
 | code_change_cycles_lost (own row, 300 MHz) | 0 | 0 | 0 | 0 | fmax |
 | top_frequency_pulses | 0 | 0 | 0 | 0 | fmax |
-| top_frequency_first_pulse | >= 0.9 | 1.005 | 1.002 | 0.998 | fmax |
+| top_frequency_first_pulse | >= 0.9 | 0.999 | 1.003 | 0.998 | fmax |
 | top_frequency_hold (I-tap cycles, release to RDY) | >= 64 | 80 | 80 | 76 | fmax |
 | period_jitter (stretch, an estimate from .noise at 200 MHz) | <= 3 ps | 2.59 | 2.41 | **3.24** | jitter |
 
@@ -97,17 +97,23 @@ Figures printed beside the rows, from the same run:
 | ring tail Vds at 200 uA, -20 C (budget >= 0.25 V) | 0.33 V | **0.16 V** | 0.54 V | tune |
 | ring start after release | 1.16 ns | 1.82 ns | 0.81 ns | wake |
 | bias line VBN_W settled after release | 70.8 ns | 78.4 ns | 62.6 ns | wake |
-| sums' common-mode step at a code change | 2.8 mV | 7.1 mV | 1.4 mV | fmax |
-| phase settled within 1 deg after a code change, slowest change | 38.6 ns | not told (edges scatter) | 32.9 ns | fmax |
+| sums' common-mode step at a code change | 2.8 mV | 7.3 mV | 1.4 mV | fmax |
+| phase settled within 1 deg after a code change, slowest change | 37.0 ns | not told (edges scatter) | 32.9 ns | fmax |
 | stage 0's amplitude a side at f_op, code 0 | 276 mV | 379 mV | 204 mV | lamp |
 | ICTL for 250 MHz | 82.3 uA | 122.3 uA | 57.6 uA | rot |
 | I-tap frequency over the 24 quad samples at 82.35 uA | 239.7 to 264.9 MHz, sigma 2.6 % | | | quad |
 
-At ss_cold the per-change table of `fmax` gives settling times of 13.0 to 116.6 ns where it can tell them; after
-two of the 90 and 180 deg changes the edges scatter by up to 1.13 deg about a steady phase, so settling within 1
+At ss_cold the per-change table of `fmax` gives settling times of 13.0 to 93.2 ns where it can tell them; after
+two of the 90 and 180 deg changes the edges scatter by up to 1.19 deg about a steady phase, so settling within 1
 deg is not told there. A 180 deg change may come out as one period of 1.5 or of 0.5 I-tap periods: at ss_cold the
 change from code 4 to 20 gave one full-swing rise more than a later edge would (the table's -1), the other corners
 and the change back gave the longer period.
+
+The CI run of commit 645a6be, whose circuits and benches differ from this one's only in how the command benches write
+IREF's value (the number 2e-05 rather than the parameter's name, the same 20 uA), gave 1.54, 1.80 and 1.26 deg rms
+and 2.57, 2.72 and 2.12 deg worst, and ss_cold settling times up to 23 ns apart from these; ff_hot came out the
+same to every printed digit. A change that should not move the circuit thus moved the 32-code figures by up to
+0.05 deg rms and 0.2 deg worst, and the ss_cold settling times by about 25 %: read them with that spread.
 
 The phase rows at ss_cold, which the first cut missed (3.93 deg rms, 8.36 deg worst), are met after two repairs:
 the dump split across both sums, so a code change no longer moves the sums' common mode, and a limiter whose delay
@@ -136,7 +142,7 @@ The benches are in `benches/`: plain ngspice decks where no search is needed, an
 alone. Transient decks run with KLU, the `.noise` deck of the jitter estimate without it. The phase, wake, start and
 code-change measurements are the Python package `python/diophase`, with pytest cases in `tests/` and their inputs in
 `tests/cases/`. The planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the
-project. In the CI run of commit 645a6be both were caught: the limiter with its complementary stage's nfet half
+project. In the CI runs of commits 645a6be and b1af72b both were caught: the limiter with its complementary stage's nfet half
 crossed fails `limiter_am_pm` at ss_cold (0.90 deg) and ff_hot (0.88 deg), though at tt it stays within the row
 (0.19 deg, with the duty at 65 %), and the array drawn with one steering slot swapped (a bit-3 unit in every row on the other gate and sum) fails LVS in
 `dp_warray.toml`.
