@@ -10,17 +10,24 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath build/matplotlib)
 export TMPDIR ?= /tmp
 
-.PHONY: all logic test pytest signoff rot bench crossings rot-mismatch clean
+.PHONY: all logic model test pytest signoff rot bench crossings rot-mismatch clean
 
-all: logic
+all: logic model
 
 $(PYTHON):
 	/usr/bin/python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib pytest
 
-logic: build/dp_ctrl.spice
+logic: build/dp_ctrl.spice build/dp_ctrl.v
 
-build/dp_ctrl.json: rtl/dp_ctrl.sv scripts/synth_ctrl.tcl
+# the phase-domain model, compiled for ngspice
+model: build/dp_model.osdi
+
+build/dp_model.osdi: model/dp_model.va
+	mkdir -p build
+	openvaf $< -o $@
+
+build/dp_ctrl.json build/dp_ctrl.v &: rtl/dp_ctrl.sv scripts/synth_ctrl.tcl
 	mkdir -p build
 	yosys -q -c scripts/synth_ctrl.tcl
 
@@ -45,7 +52,7 @@ layout:
 		view.load_layer_props('$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp'); \
 		view.max_hier(); view.zoom_fit(); view.save_image('doc/plots/dp_warray_layout.png', 900, 900)"
 
-signoff: logic layout $(PYTHON)
+signoff: logic model layout $(PYTHON)
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
@@ -55,7 +62,7 @@ signoff: logic layout $(PYTHON)
 # signoff sim also exits 1 for rows that rot feeds but cannot fill yet, so the run's own log and the function
 # rows' status decide here.
 ROT_RUN := build/rot/spec/rot/$(CORNER)
-rot: logic layout $(PYTHON)
+rot: logic model layout $(PYTHON)
 	rm -rf build/rot
 	signoff sim $(CONFIG) rot --corner $(CORNER) --out build/rot -j 1 || true
 	test -f $(ROT_RUN)/rot.png || { echo "rot: the transient or its measurement failed, see $(ROT_RUN)"; exit 1; }
@@ -66,7 +73,7 @@ rot: logic layout $(PYTHON)
 	! grep "phase lies within half a step" build/rot/spec/table.md | grep -v "| met "
 
 # one bench at one corner while designing
-bench: logic layout $(PYTHON)
+bench: logic model layout $(PYTHON)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench_$(BENCH) -j 1
 
 # each block's shortest bench at the crossings of the specification's ranges, one worker a run, outside CI
@@ -86,10 +93,48 @@ build/crossings/%.log:
 	mv $@.part $@
 
 # the 32-code transient for five fixed-seed mismatch samples at typical, outside CI
-rot-mismatch: logic layout $(PYTHON)
+rot-mismatch: logic model layout $(PYTHON)
 	signoff sim studies/mismatch.toml rot --corner tt --out build/rot_mismatch -j $(JOBS) > build/rot_mismatch.log 2>&1 || true
 	grep '^row \|^rot ' build/rot_mismatch.log
 	cat build/rot_mismatch/spec/values.csv
 
+# the datasheet's phase error and wake-up plots from the folders of a signoff run
+.PHONY: plots
+RUNS ?= build/signoff/diophase
+PLOT_DIR ?= doc/plots
+plots: $(PYTHON)
+	test -d $(RUNS)/spec || { echo "plots: $(RUNS) holds no signoff run, run make signoff or give RUNS"; exit 1; }
+	PYTHONPATH=python $(PYTHON) -m diophase.plots rotation $(RUNS) --out $(PLOT_DIR)
+	PYTHONPATH=python $(PYTHON) -m diophase.plots wake $(RUNS) --corner tt --out $(PLOT_DIR)
+
+# the ring's tuning curve at each corner's own temperature and its plot, one run a corner, outside CI
+.PHONY: tuning-curve
+TUNING_CORNERS := tt ss_cold ff_hot
+TUNING_JOBS ?= 3
+TUNING_RUNS ?= build/tuning
+tuning-curve: layout $(PYTHON)
+	rm -rf $(TUNING_RUNS)
+	$(MAKE) -j $(TUNING_JOBS) $(foreach corner,$(TUNING_CORNERS),$(TUNING_RUNS)/$(corner).log)
+	grep -h '^row ' $(foreach corner,$(TUNING_CORNERS),$(TUNING_RUNS)/$(corner).log)
+	PYTHONPATH=python $(PYTHON) -m diophase.plots tuning $(TUNING_RUNS) --out $(PLOT_DIR)
+
+$(TUNING_RUNS)/%.log:
+	mkdir -p $(TUNING_RUNS)
+	signoff sim studies/tuning.toml tune_curve --corner $* --out $(TUNING_RUNS)/$* -j 1 > $@.part 2>&1 \
+		|| { cat $@.part; echo "tuning-curve: signoff sim failed at $*"; exit 1; }
+	mv $@.part $@
+
+# the logic through the stock OpenROAD flow, with timing at its slow and fast corners
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl build/flow
+
 clean:
 	rm -rf build
+
+# the datasheet's table of characteristics from a signoff run, named by RUN
+.PHONY: datasheet-table
+datasheet-table: $(PYTHON)
+	test -n "$(RUN)" || { echo "datasheet-table: name the run, for example RUN='the CI run of commit abc1234'"; exit 1; }
+	PYTHONPATH=python $(PYTHON) -m diophase.datasheet $(dir $(RUNS:/=)) $(foreach config,$(CONFIGS),--config $(config)) \
+		--run "$(RUN)" --out doc/characteristics.rst

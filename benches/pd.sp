@@ -1,7 +1,8 @@
 power-down current of the macro, logic included, bench currents excluded
 .include $ROOT/circuits/dp_top.spice
 
-* control current for about f_op at tt, from an earlier search of the rot bench (the latest search gives 80.1 uA)
+* control current near f_op at tt, from an early search of the rot bench; the searches of the CI run of b1af72b
+* give 82.34 uA there
 .param ictl_run = 79.8u
 .option klu
 

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib model.tcl]
 
 set vdd [bench::param vdd]
 lassign [bench::operating_point [bench::param f_op]] ictl frequency
@@ -32,5 +33,13 @@ if {$ready > $start + 3 * $cycle} {
 }
 puts "t_ready_ns = [format %.3f [expr {($ready - $release) * 1e9}]]"
 
-puts [bench::python diophase.phase [file join [bench::dir] rot.dat] --start $start --step $step --vdd $vdd \
+set text [bench::python diophase.phase [file join [bench::dir] rot.dat] --start $start --step $step --vdd $vdd \
     --table --plot [file join [bench::dir] rot.png] --title "phase error against code, $::env(SIGNOFF_CORNER), schematic"]
+puts $text
+
+# the phase-domain model from block runs at the same control current
+set model [model::run $ictl $frequency model_]
+puts $model
+set transistors [dict get [bench::figures $text rms_err_deg] rms_err_deg]
+set modelled [dict get [bench::figures $model model_rms_err_deg] model_rms_err_deg]
+puts "model_diff_deg = [format %.4f [expr {abs($modelled - $transistors)}]]"

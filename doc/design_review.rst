@@ -35,9 +35,12 @@ First review of the plan
    * - R2
      - A model built from AC weights cannot see the harmonic interpolation error.
      - breaks
-     - The model is to take fundamental and 3rd-harmonic phasors from transient block runs.
-     - ``model_agreement``
-     - The model is not built (pending).
+     - The model takes each cell's fundamental and 3rd-harmonic phasors at every signed weight from one
+       transient block run of the ring, array, decoders and limiter at f_op, and finds the rising crossing of the
+       rebuilt sum.
+     - ``model_agreement`` (``rot``), ``rms_phase_error_model`` (``model``), ``tests/test_model.py``
+     - ``signoff sim`` of ``model`` at tt: 1.40 deg rms against 1.49 deg on the transistors in the CI run of
+       b1af72b, and 0.07 to 0.25 deg below the transistors for seeds 1 to 5 (``doc/mismatch.rst``).
    * - R3
      - At ss_cold the ring crosses at about 1.0 V, and a cascoded tail under a DC-coupled pair drops out.
      - risk
@@ -99,15 +102,20 @@ First review of the plan
      - PH moving near a sampling edge can load 0 or 31 for a cycle while RDY is high.
      - breaks
      - PH is sampled on falling edges and loaded only when two successive samples agree.
-     - the logic's own bench with PH changing at the edge
-     - Not built (pending, ``logic_flow``). ``fmax`` moves PH through the hold on transistors, but not at an edge.
+     - ``logic`` (row ``logic_bench``), case ``ph_at_edge``
+     - ``signoff sim`` of ``logic``: every bit of PH moved 5 ps before or after the falling edge, all 32 masks on
+       the changes 15 to 16, 0 to 31, 7 to 8 and 23 to 24, on the RTL and on the mapped netlist. No mixed code
+       reached the weights (0 failures).
    * - R12
      - A phase taken as an angle falls with code while the delay rises, and codes past 360 deg swing an unwrapped
        offset fit.
      - measurement
-     - Every phase is a delay, errors are wrapped to +-180 deg before a circular-mean offset is removed.
-     - ``tests/test_phase.py``, the case whose offset carries codes past 360 deg
-     - Passes.
+     - Every phase is a delay, errors are wrapped to +-180 deg before a circular-mean offset is removed. The model
+       gives the crossing's delay after the I tap with Q delayed by 90 deg plus the measured skew, and its errors
+       go through the same wrap and offset.
+     - ``tests/test_phase.py``, the case whose offset carries codes past 360 deg; ``tests/test_model.py``, the
+       skew of either sign and the codes whose delays pass 360 deg
+     - Both pass.
    * - R13
      - The benches as planned would need 36 to 43 min of CI on 8 cores.
      - risk

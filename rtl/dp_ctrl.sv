@@ -39,33 +39,41 @@ module dp_ctrl (
     assign agree = (filled == 2'd2) && (sample_new == sample_old);
 
     // wake sequence
-    // The register takes its first code before the count starts and is then held
-    // until the output has run one whole cycle, so a phase step never lands in the count.
-    logic       loaded, settle, counting;
+    // The register takes its first code before the count starts and a new one no earlier
+    // than the third falling edge after EN rises, so a phase step never lands in the count.
+    logic       loaded, counting, released, load, take;
+    logic [1:0] settle;
     logic [6:0] count;
-    logic [1:0] released;
-    logic       load;
 
-    assign load = agree && (!loaded || released[1]);
+    // The load is registered, so the weights change one falling edge after the decision and take the older
+    // sample, which is the code that agreed. One released edge at the decision is therefore two at the register.
+    assign take = agree && (!loaded || released);
 
     always_ff @(negedge CLK or negedge run)
         if (!run) begin
+            load     <= 1'b0;
             loaded   <= 1'b0;
-            settle   <= 1'b0;
-            counting <= 1'b0;
+            settle   <= 2'b00;
             EN       <= 1'b0;
-            released <= 2'b00;
+            released <= 1'b0;
         end else begin
-            if (load) loaded <= 1'b1;
-            settle   <= loaded;
-            counting <= settle;
-            if (count[6]) EN <= 1'b1;
-            released <= {released[0], EN};
+            load     <= take;
+            if (take) loaded <= 1'b1;
+            settle   <= {settle[0], loaded};
+            EN       <= count[6];
+            released <= EN;
         end
 
+    // Counting is taken on the rising edge so that the count enable has a whole period. The second settle stage
+    // keeps the first counted edge two and a half cycles after the first load.
     always_ff @(posedge CLK or negedge run)
-        if (!run)                      count <= '0;
-        else if (counting && !count[6]) count <= count + 7'd1;
+        if (!run) begin
+            counting <= 1'b0;
+            count    <= '0;
+        end else begin
+            counting <= settle[1];
+            if (counting && !count[6]) count <= count + 7'd1;
+        end
 
     assign RDY = EN;
 
@@ -75,7 +83,7 @@ module dp_ctrl (
     logic [3:0] next_mi, next_mq;
 
     always_comb begin
-        case (sample_new[2:0])
+        case (sample_old[2:0])
             3'd0: begin mag_cos = 4'd15; mag_sin = 4'd0;  end
             3'd1: begin mag_cos = 4'd15; mag_sin = 4'd3;  end
             3'd2: begin mag_cos = 4'd14; mag_sin = 4'd6;  end
@@ -86,10 +94,10 @@ module dp_ctrl (
             default: begin mag_cos = 4'd3; mag_sin = 4'd15; end
         endcase
 
-        sign_i  = sample_new[4] ^ sample_new[3];
-        sign_q  = sample_new[4];
-        next_mi = sample_new[3] ? mag_sin : mag_cos;
-        next_mq = sample_new[3] ? mag_cos : mag_sin;
+        sign_i  = sample_old[4] ^ sample_old[3];
+        sign_q  = sample_old[4];
+        next_mi = sample_old[3] ? mag_sin : mag_cos;
+        next_mq = sample_old[3] ? mag_cos : mag_sin;
     end
 
     // weight register

@@ -94,12 +94,18 @@ proc bench::read_text {path} {
 }
 
 proc bench::run {name text} {
-    spiceinit
     set deck [file join [dir] $name.sp]
     set out [open $deck w]
     puts $out $text
     puts $out ".end"
     close $out
+    return [run_deck $name]
+}
+
+# a deck already written to NAME.sp in the run folder
+proc bench::run_deck {name} {
+    spiceinit
+    set deck [file join [dir] $name.sp]
     set log [file join [dir] $name.log]
     set here [pwd]
     cd [dir]

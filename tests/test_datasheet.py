@@ -1,0 +1,31 @@
+import pytest
+
+from diophase import datasheet
+from diophase.phase import MeasurementError
+
+
+def test_worst_against_each_kind_of_limit():
+    assert datasheet.worst({"max": 3}, [1.0, 2.5, 0.5]) == 2.5
+    assert datasheet.worst({"max": 3}, [2.5, 1.0]) == 2.5
+    assert datasheet.worst({"min": 300}, [350.0, 475.0]) == 350.0
+    assert datasheet.worst({"min": 300}, [475.0, 350.0]) == 350.0
+    assert datasheet.worst({"min": 47, "max": 53}, [49.0, 52.0, 48.0]) == 52.0
+    assert datasheet.worst({"min": 47, "max": 53}, [52.0, 47.5]) == 47.5
+
+
+def test_corner_cells_take_the_worst_temperature():
+    row = {"name": "tuning_low", "figure": "tune.f_low", "max": 200}
+    found = [("tt temp=-20", 81.9), ("tt temp=85", 73.4), ("ss_cold temp=-20", 56.2), ("ss_cold temp=85", 53.6)]
+    assert datasheet.cells(row, found) == ["81.9", "56.2", "not run"]
+
+
+def test_garbled_values_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nrms_phase_error,tt,one,deg,schematic\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        datasheet.read_values(path)
+    path.write_text("name,corner\nrms_phase_error,tt\n")
+    with pytest.raises(MeasurementError, match="not a values table"):
+        datasheet.read_values(path)
+    with pytest.raises(MeasurementError, match="no such values file"):
+        datasheet.read_values(tmp_path / "absent.csv")

@@ -134,36 +134,58 @@ stand in `signoff/pending` with the other open items.
 
 `signoff` is a tool the project needs. It runs the benches of `signoff/diophase.toml` at every corner and holds each
 figure to the specification's locked limits, and `signoff/dp_warray.toml` checks the drawn array (DRC, LVS, its
-extraction and one row of its own). Only a last line of SIGNOFF PASS is signed off. Until every part is built the
-verdict on `diophase.toml` is SIGNOFF OPEN, and what is not met or not built stands in `signoff/pending`.
+extraction and one row of its own). Only a last line of SIGNOFF PASS is signed off. Until every row is met the
+verdict on `diophase.toml` is SIGNOFF OPEN, and what is not met stands in `signoff/pending`.
 
 The benches are in `benches/`: plain ngspice decks where no search is needed, and Tcl command benches
 (`benches/lib/bench.tcl`) where the control current is first searched for the wanted frequency on the analog chain
-alone. Transient decks run with KLU, the `.noise` deck of the jitter estimate without it. The phase, wake, start and
-code-change measurements are the Python package `python/diophase`, with pytest cases in `tests/` and their inputs in
-`tests/cases/`. The planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the
-project. In the CI runs of commits 645a6be and b1af72b both were caught: the limiter with its complementary stage's nfet half
-crossed fails `limiter_am_pm` at ss_cold (0.90 deg) and ff_hot (0.88 deg), though at tt it stays within the row
-(0.19 deg, with the duty at 65 %), and the array drawn with one steering slot swapped (a bit-3 unit in every row on the other gate and sum) fails LVS in
-`dp_warray.toml`.
+alone. Transient decks run with KLU, the `.noise` deck of the jitter estimate without it. The phase, wake, start,
+code-change and model measurements are the Python package `python/diophase`, with pytest cases in `tests/` and
+their inputs in `tests/cases/`.
 
-Two studies run outside CI. `make crossings` runs each block's shortest bench at the crossings of the
+The phase-domain model is Verilog-A (`model/dp_model.va`), compiled by OpenVAF (`make model`). The `model` bench
+and the end of `rot` take its parameters from one transient block run of the ring, array, decoders and limiter at
+f_op at the corner (`benches/lib/model.tcl`): each cell's fundamental and third-harmonic phasor at every signed
+weight, the I/Q skew, the limiter's delay and the frequency. The model then rebuilds the sum for each code, finds
+its rising crossing and gives the 32-code RMS error. `rot` prints the difference from the transistors'
+(`model_agreement`), and the `model` bench runs the fixed-seed mismatch samples at every corner.
+
+The logic has a self-checking Icarus testbench against a reference model of the sequencer and decoder, and a reset
+test, on the RTL and on the netlist mapped on sky130_fd_sc_hd (`benches/logic.tcl`, `benches/logic/`). `flow/run.tcl`
+takes `dp_ctrl` through the kit's stock OpenROAD flow at a 3.33 ns clock and times the routed design with OpenSTA at
+the slow and fast Liberty corners with a 5 % derate (`benches/flow.tcl`, `make flow`).
+
+The planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project:
+
+| fault | caught by |
+|---|---|
+| the limiter's complementary stage with its nfet half crossed | `limiter_am_pm` |
+| bit 3's dump driver in the decoder fed from bit 2's nand | `rms_phase_error_model` |
+| the array drawn with one steering slot swapped | LVS of `dp_warray.toml` |
+| EN set on the counter's rising edge | `logic_bench` |
+
+Three studies run outside CI. `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges (`studies/crossings.toml`, recorded in `doc/crossings.rst`). `make rot-mismatch` runs the
 32-code transient for five fixed-seed mismatch samples at tt (`studies/mismatch.toml`, recorded in
-`doc/mismatch.rst`).
+`doc/mismatch.rst`). `make tuning-curve` runs the ring at eight control currents at each corner
+(`studies/tuning.toml`) and plots `doc/plots/tuning.png`.
 
 ## Commands
 
-On a fresh machine with the tools of the PDK image (ngspice, Yosys, Magic, KLayout's Python module in
-`$PYTHON_EXE`, tclsh, signoff):
+On a fresh machine with the tools of the PDK image (ngspice, OpenVAF, Icarus Verilog, Yosys, OpenROAD and its flow
+scripts in `$FLOW_HOME`, Magic, KLayout's Python module in `$PYTHON_EXE`, tclsh, signoff):
 
-    make rot CORNER=tt     # the 32-code proof at typical: builds the logic, the layout and the venv, prints the table, writes the plot
+    make rot CORNER=tt     # the 32-code proof at typical: builds the logic, the model, the layout and the venv, prints the table, writes the plot
     .ci/run                # installs the system and Python packages, then runs the tests: make test
 
-`make bench BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make layout` draws the array.
+`make bench BENCH=wake CORNER=ss_cold` runs one bench at one corner, `make layout` draws the array and `make flow`
+runs the logic's flow into `build/flow`. After `make signoff`, `make plots` draws the phase error against code at
+the three corners and the wake-up at tt into `doc/plots/`, and `make datasheet-table RUN='...'` writes the
+datasheet's table of characteristics (`doc/characteristics.rst`) from the run's values.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with the table of characteristics that `make datasheet-table` generates.
 - `doc/design_review.rst`: the review tables, with the bench or test that covers each fault.
 - `doc/crossings.rst` and `doc/mismatch.rst`: the two studies outside CI.
 - `doc/failures/`: one note for each design failure met, with its cause and fix.
