@@ -163,11 +163,13 @@ Second review of the plan
        arrive after CLK_INT rises and cut the first pulse.
      - breaks
      - ``fmax`` releases at 300 MHz at every corner, so ``top_frequency_first_pulse`` sees a late EN on
-       transistors. The EN output constraint of the logic's flow (arrival before the next CLK_INT rise less the
-       duty error and the NAND) is to be set when the flow is built.
-     - ``fmax`` at ss_cold; the flow
-     - ``fmax`` at ss_cold releases without a cut pulse (0.941). The flow is not built (pending, ``logic_flow``),
-       so the constraint is not set.
+       transistors. The logic's flow sets EN's output delay against the next CLK_INT rise: the duty error
+       (0.10 ns), the NAND (0.15 ns) and the lead of the NAND's clock over CLK_INT (0.16 ns).
+     - ``fmax`` at ss_cold; ``flow`` (row ``flow_setup_slack``)
+     - ``fmax`` at ss_cold releases without a cut pulse (0.941 in the first cut, 1.003 in the CI run of b1af72b),
+       but the logic has no clock tree there. ``flow`` at ss_n40C_1v60 misses the budget by 0.688 ns, because the
+       tree and the falling-edge reset flop take 1.94 ns of the 1.255 ns. Open (pending): EN needs a rising-edge
+       launch and a latch at the output NAND (``doc/failures/logic_flow_slow_corner.rst``).
 
 Review of the first cut
 -----------------------

@@ -73,3 +73,49 @@ was not looked into further. Five samples say nothing about the tails; the model
 
 Each transient took 1601 to 1693 s of one thread and each whole run (with its three control-current searches)
 1777 to 1928 s, side by side with the others.
+
+The model against the transistors
+----------------------------------
+
+The ``model`` bench runs the phase-domain model for the same seeds at tt, so the two can be compared sample by
+sample. The model figures below come from one ``signoff sim`` of ``model`` at tt on 2026-12-23 (extracted array, the
+other blocks on their schematics, no logic in the block run), the transistor figures from the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - model RMS error (deg)
+     - transistor RMS error (deg)
+     - transistors minus model (deg)
+   * - nominal
+     - 1.403
+     - 1.539
+     - 0.136
+   * - seed 1
+     - 1.466
+     - 1.698
+     - 0.232
+   * - seed 2
+     - 1.404
+     - 1.473
+     - 0.069
+   * - seed 3
+     - 1.523
+     - 1.608
+     - 0.085
+   * - seed 4
+     - 1.557
+     - 1.762
+     - 0.205
+   * - seed 5
+     - 1.345
+     - 1.597
+     - 0.252
+
+The model reads 0.07 to 0.25 deg below the transistors at every seed, and it orders the samples only loosely
+(seed 4 is the worst in both, seed 5 the best in the model and the second best in the transistors). Seeds 6 to 8 of the
+model gave 1.358, 1.362 and 1.484 deg, and the eight samples a mean plus three sigma of 1.681 deg. The gap is
+within the 1 deg of ``model_agreement``. The model leaves out the limiter's AM-PM over the codes and the cells'
+interaction through the shared load, and its block run at a 25 ps step instead of 100 ps read 0.11 deg higher at
+tt (nominal), closer to the transistors.

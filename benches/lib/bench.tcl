@@ -149,6 +149,8 @@ proc bench::python {args} {
 }
 
 # the analog chain without the logic at code 0, output gated off
+# Ten cycles after 200 ns fit the run down to 79 MHz, and a search's first guess at ss_cold can go below the
+# 150 MHz that twenty needed once mismatch is added.
 proc bench::ring_deck {ictl} {
     set lines [list [header "ring frequency at ICTL = $ictl"]]
     lappend lines [current_source ictl ICTL $ictl] [current_source iref IREF [param iref]]
@@ -157,8 +159,8 @@ proc bench::ring_deck {ictl} {
     lappend lines [tree_load]
     lappend lines ".save v(xcore.P0) v(xcore.N0)"
     lappend lines ".control" [tran 340e-9] "let i_tap = v(xcore.P0) - v(xcore.N0)" \
-        "meas tran span trig i_tap val=0 td=200n rise=1 targ i_tap val=0 td=200n rise=21" \
-        "let frequency = 20 / span" {echo "frequency_hz = $&frequency"} \
+        "meas tran span trig i_tap val=0 td=200n rise=1 targ i_tap val=0 td=200n rise=11" \
+        "let frequency = 10 / span" {echo "frequency_hz = $&frequency"} \
         "meas tran p0_max max v(xcore.P0) from=200n to=340n" "meas tran p0_min min v(xcore.P0) from=200n to=340n" \
         "meas tran p0_avg avg v(xcore.P0) from=200n to=340n" "let tap_amp = (p0_max - p0_min) / 2" \
         {echo "tap_amp_v = $&tap_amp"} {echo "tap_cm_v = $&p0_avg"} ".endc"
