@@ -1,0 +1,775 @@
+Diophase datasheet
+==================
+
+Diophase is a hard macro on SKY130 that supplies the pixel demodulation clock of an indirect time-of-flight image
+sensor. Its output runs at 200 to 300 MHz and can be placed at any of 32 phases 11.25 deg apart. A power-gated
+quadrature ring oscillator provides the I and Q taps, two Gilbert-cell weighting cells weight them by the cosine and
+the sine of the wanted phase and sum their currents into one shared load, and a self-biased limiter turns the sum
+into a CMOS clock. The macro sleeps between frames, and a wake-up sequencer holds the output low until the ring has
+run 64 cycles.
+
+Function
+--------
+
+The phase is set by Cartesian interpolation. For code PH the I cell carries the weight 15 cos(PH x 11.25 deg) and
+the Q cell 15 sin(PH x 11.25 deg), both rounded to integers, so the sum of the two cell currents is a sine whose
+phase follows the code. Each input pair of the weighting array keeps a fixed operating point. Its current is steered
+by binary-weighted common-gate units (1, 2, 4 and 8 units from each drain) into SUM_P, into SUM_N or into a dump,
+and exactly one device of each group is on. The dump is split into two halves, one draining into each sum, so the
+signal of a dumped unit cancels while its current still flows in the load. Every sum therefore carries half of both
+tails at every code, and the load sees the same DC current, admittance and common mode whatever the code. A code
+change moves only the differential signal, and a weight changes amplitude without turning phase.
+
+::
+
+    ICTL   IREF            PD                                              PH[4:0]
+      |      |              |                                                 |
+    +-v------v-+  VBN_R  +--v------+  P0..N3  +------------------+  SUM   +----------+  OUT
+    | dp_bias  |-------->| dp_ring |--------->| dp_warray        |------->| dp_lim   |-----> tree
+    |          |-------------------------------> (weights from   |        |          |
+    |          |--------------------------------------------------------->|          |
+    +----------+ VBN_W, VB_IN                 |  dp_wdec x2)     |        +----+-----+
+                                              +--------^---------+       CLK_INT ^ EN
+                                                       | GI, GQ              |   |
+                                              +--------+---------------------v---+--+
+                                              | dp_ctrl: reset sync, PH register,   |--> RDY
+                                              | 64-cycle hold, sign-magnitude table |
+                                              +-------------------------------------+
+
+``dp_bias``
+    Each current pin feeds a diode-connected NMOS through a low-voltage cascode, so the pin sits one NMOS Vgs
+    above VSS. Cascoded mirrors behind the pins make VBN_R for the ring tails (from ICTL, each ring tail 1.25 times
+    the pin current), VBN_W for the input-pair and limiter tails (from IREF), and VB_IN, the gate bias of the input
+    pairs (a 100 uA branch). VBN_R and VBN_W are the pins' own gate lines and stay charged in sleep, while VB_IN is
+    parked low, which stops the array tails.
+
+``dp_ring``
+    The ring has four differential current-starved stages with symmetric loads (a diode and a PMOS biased from a
+    replica half stage), and the last stage is crossed into the first. Stage k lags stage 0 by k x 45 deg. Stage 0
+    is the I tap and stage 2 the Q tap. A 10 fF capacitor from PD into one output of stage 1, balanced by an equal
+    one on its partner, kicks the ring out of its balanced state at release.
+
+``dp_warray`` and ``dp_wdec``
+    The array has four identical input pairs with 500 uA tails on VBN_W. The I pair is driven from stage 0, the Q
+    pair from stage 2, and two dummy pairs on stages 1 and 3 drain into VDD so that every stage carries the same
+    load. Each tap reaches its pair through a capacitive divider of about 3.9:1 with the gate biased at VB_IN, so
+    the pair sees a small, linear input. The sums have a shared load of about 0.97 kohm and 220 fF on each side.
+    Each cell has a static sign-magnitude decoder (``dp_wdec``) that drives the steering gates, and PD forces every
+    group into the dump.
+
+``dp_lim``
+    The sums are AC-coupled into an NMOS pre-amplifier and an NMOS limiting stage on VBN_W. These drive the NMOS
+    half of a self-biased complementary differential stage, whose PMOS half is AC-coupled and biased at the stage's
+    own self-bias point. A restoring inverter, biased at its own threshold from a shorted replica, slices the
+    stage's output. Its output feeds a two-inverter buffer to the logic (CLK_INT) and a NAND with EN followed by a
+    tapered inverter driver into the tree.
+
+``dp_ctrl``
+    The logic is SystemVerilog (``rtl/dp_ctrl.sv``), mapped onto sky130_fd_sc_hd cells and clocked from CLK_INT.
+    It contains the reset synchroniser, the PH sampler and register, the 64-cycle wake hold and the quadrant
+    decoder that gives the sign and magnitude of each cell. RDY is EN.
+
+Pins
+----
+
+The macro is the subcircuit ``dp_top`` in ``circuits/dp_top.spice`` with the ports VDD VSS ICTL IREF PD PH4 PH3 PH2
+PH1 PH0 OUT RDY, in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 30 46
+
+   * - Pin
+     - Direction
+     - Level or range
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - supply of every block and of the logic
+   * - VSS
+     - supply
+     - 0 V
+     - ground
+   * - ICTL
+     - current in
+     - 20 to 200 uA into the pin, pin one NMOS Vgs above VSS
+     - ring tuning current, which sets the output frequency
+   * - IREF
+     - current in
+     - 20 uA into the pin, pin one NMOS Vgs above VSS
+     - bias reference of the weighting array and the limiter
+   * - PD
+     - in
+     - CMOS, VDD and VSS
+     - asynchronous sleep, high asleep
+   * - PH[4:0]
+     - in
+     - CMOS, VDD and VSS
+     - output phase code, 11.25 deg a step, a larger code giving a later edge
+   * - OUT
+     - out
+     - CMOS, VDD and VSS
+     - demodulation clock, sized for a 200 ohm and 1 pF tree, low while RDY is low
+   * - RDY
+     - out
+     - CMOS, VDD and VSS
+     - high once the output is released
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Note
+   * - Supply VDD
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+     -
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 85 C
+     -
+   * - ICTL
+     - 20 uA
+     -
+     - 200 uA
+     - about 58 to 122 uA for 250 MHz, see below
+   * - IREF
+     - 
+     - 20 uA
+     -
+     - the array, limiter and VB_IN currents are fixed ratios of it
+   * - Output frequency
+     - 200 MHz
+     - 250 MHz
+     - 300 MHz
+     - phase rows at 250 MHz
+   * - Output load
+     -
+     - 200 ohm in series with 1 pF
+     -
+     - lumped clock-tree model
+
+Both current pins are one NMOS Vgs above VSS, behind a low-voltage cascode, so that a host current source on a
+1.62 V supply keeps at least 0.3 V of compliance. The design rule is that each pin stays at or below 1.3 V at its
+largest current. At ICTL = 200 uA the pin measured 0.67 to 0.75 V over the three corners at -20 and 85 C (``tune``,
+CI run of commit b1af72b, bias and ring on their schematics with the extracted array as load). The IREF pin voltage
+is not printed by any bench.
+
+Every bench feeds ICTL and IREF from a PMOS mirror output on its own copy of VDD with 1 pF at the pin, and drives
+the logic inputs through 1 kohm with 100 ps edges. OUT drives 200 ohm in series with 1 pF to ground. The figures of
+this datasheet hold for these sources and this load, and other loads have not been simulated.
+
+The corners are the specification's. Mismatch runs use fixed seeds at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -20 C
+     - high R and C
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low R and C
+
+The tuning rows also run each corner at both ends of the temperature range. Three further crossings of the ranges
+(ff at 1.62 V and 85 C with low R and C, ss at 1.62 V and -20 C with low R and C, ff at 1.98 V and 85 C with high
+R and C) were run once outside CI and are recorded in ``doc/crossings.rst``.
+
+Electrical characteristics
+--------------------------
+
+The table below lists every binding and stretch row of the sign-off with its limit, its worst value at tt, ss_cold
+and ff_hot, the netlists it was simulated on and its status. It is generated from the sign-off run that it names by
+``make datasheet-table``. A stretch row is printed and gates nothing.
+
+.. include:: characteristics.rst
+
+The figures below are printed by the benches beside their rows and hold no limit of their own. Unless a line says
+otherwise they come from the CI run of commit b1af72b (2026-12-23). The weighting array is its extracted layout
+(capacitance only) in every line, the other blocks are on their schematics, and the logic runs as the kit's cell
+transistors wherever the bench includes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 10 10 10 22 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench and netlists
+     - Run
+   * - 3rd harmonic at the sum, largest over gain codes 3 to 15 (budget -30 dBc)
+     - -37.5 dBc
+     - -35.7 dBc
+     - -39.3 dBc
+     - ``wcell``, I cell driven by a sine shaped like stage 0, extracted array
+     - CI of b1af72b
+   * - 3rd harmonic at the sum, I cell at 15 driven by the ring
+     - -28.1 dBc
+     - not run
+     - not run
+     - ``model`` block run, extracted array, schematic bias, ring, decoders and limiter
+     - ``signoff sim`` of ``model`` at tt, 2026-12-23
+   * - ICTL for 250 MHz
+     - 82.3 uA
+     - 122.3 uA
+     - 57.6 uA
+     - ``rot`` search, analog chain without the logic
+     - CI of b1af72b
+   * - Stage 0 amplitude a side at 250 MHz, code 0
+     - 276 mV
+     - 379 mV
+     - 204 mV
+     - ``lamp`` search, analog chain without the logic
+     - CI of b1af72b
+   * - VBN_W settled within 1 % after PD release
+     - 70.8 ns
+     - 78.4 ns
+     - 62.6 ns
+     - ``wake`` at 200 MHz, whole circuit
+     - CI of b1af72b
+   * - Sums' common-mode step at a code change
+     - 2.8 mV
+     - 7.3 mV
+     - 1.4 mV
+     - ``fmax`` at 300 MHz, whole circuit
+     - CI of b1af72b
+   * - Phase settled within 1 deg after a code change, slowest change
+     - 37.0 ns
+     - not told, the edges scatter
+     - 32.9 ns
+     - ``fmax`` at 300 MHz, whole circuit
+     - CI of b1af72b
+   * - Limiter delay, sum's rising crossing to OUT's rising edge
+     - 45.1 deg
+     - 56.6 deg
+     - 36.9 deg
+     - ``lamp``, schematic limiter behind the extracted array
+     - CI of b1af72b
+   * - Model parameter, Q tap lag beyond 90 deg
+     - 0.69 deg
+     - not run
+     - not run
+     - ``model`` block run
+     - ``signoff sim`` of ``model`` at tt, 2026-12-23
+   * - Model parameter, limiter delay at full scale
+     - 45.8 deg
+     - not run
+     - not run
+     - ``model`` block run
+     - ``signoff sim`` of ``model`` at tt, 2026-12-23
+
+The ``wcell`` bench drives its cell with a sine, so its 3rd harmonic leaves out the harmonics of the ring's own
+taps. The model's block run drives the array from the ring and reads -28.1 dBc at tt, above the architecture's
+-30 dBc budget for the harmonic line. The 32-code rows include the effect of both.
+
+At ss_cold the code-change bench gives settling times of 13.0 to 93.2 ns where it can tell them. After two of the
+90 and 180 deg changes the edges scatter by up to 1.19 deg about a steady phase, so settling within 1 deg is not
+told there.
+
+Phase-domain model
+------------------
+
+The model is ``model/dp_model.va``, a static Verilog-A module compiled by OpenVAF. For one code it rebuilds the
+differential sum of the I and Q cells from their phasors, the fundamental and the third harmonic of each cell at
+the code's signed weight. The Q term is delayed by 90 deg plus the measured I/Q skew, the rising zero crossing of
+the sum nearest the fundamental's is found, and the limiter's delay is added. The result is the delay of OUT after
+the I tap in degrees. Over the 32 codes the delays go through the same wrap and common-offset fit as the transistor
+measurement, and the RMS error that remains is the model's figure.
+
+The parameters come from one transient block run at f_op at the corner, set up by ``benches/lib/model.tcl`` and
+read by ``python/diophase/model.py``. The block run contains the bias, the ring, the extracted array, both decoders
+and the limiter into the tree load, without the logic, at the control current searched for f_op. Its 63 states
+step through a rest state, the I cell at every signed weight from -15 to 15 with Q at zero, a rest state, the same
+for Q, and a last rest state. Each state lasts two periods, and one period of each is measured, starting 0.95 of a
+period after its step. The I cell's phasors are referred to the I tap and the Q cell's to the Q tap. The skew is the
+mean over every state of the Q tap's lag beyond 90 deg, and the limiter's delay is the mean over the full-scale
+states of OUT's rising mid-supply crossing after the sum's rising zero crossing. The model then evaluates all 32
+codes in one ngspice operating point.
+
+The ``model`` bench prints the model's RMS error at each corner (row ``rms_phase_error_model``) and over eight
+fixed-seed mismatch samples (stretch row ``rms_phase_error_mismatch``). The ``rot`` bench runs the model at the
+same control current as its own 32-code transient and holds the difference (row ``model_agreement``, at most
+1 deg).
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure in this table is at tt with the extracted array. The model figures come from one ``signoff sim`` of the
+``model`` bench at tt on 2026-12-23. The transistor figures come from the 32-code transient of the whole circuit
+with the logic, for seeds 1 to 5 from the mismatch study in ``doc/mismatch.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Model (deg rms)
+     - Transistors (deg rms)
+     - Transistors minus model (deg)
+   * - nominal
+     - 1.403
+     - 1.494 (CI of b1af72b), 1.539 (mismatch study)
+     - 0.09, 0.14
+   * - seed 1
+     - 1.466
+     - 1.698
+     - 0.23
+   * - seed 2
+     - 1.404
+     - 1.473
+     - 0.07
+   * - seed 3
+     - 1.523
+     - 1.608
+     - 0.09
+   * - seed 4
+     - 1.557
+     - 1.762
+     - 0.21
+   * - seed 5
+     - 1.345
+     - 1.597
+     - 0.25
+   * - seed 6
+     - 1.358
+     - not run
+     -
+   * - seed 7
+     - 1.362
+     - not run
+     -
+   * - seed 8
+     - 1.484
+     - not run
+     -
+
+Over the eight samples the model gives a mean plus three sigma of 1.681 deg. At the same seed the model reads 0.07
+to 0.25 deg lower than the transistors, well within the row's 1 deg. It has not been compared at ss_cold or ff_hot.
+
+The model's figure depends on the time step of its block run. On a copy of the tt run folder, a 25 ps step instead
+of 100 ps raised the nominal figure from 1.403 to 1.511 deg, and to 1.513 deg with three periods a state and 1.95
+periods of settling. At 100 ps the longer states read 1.407 deg, so the states are long enough. Decimating the 25 ps
+data to 100 ps points moved the figure by only 0.014 deg, so the step's effect is in the simulated waveforms and not
+in the Fourier sums. Note that the transistor transient also runs at a 100 ps step, so both sides of
+``model_agreement`` share it.
+
+With the planted decoder fault (``tests/faults/decoder_bit3_dump_from_bit2.patch``, the bit-3 dump driver fed from
+bit 2) the model read 11.24 deg at tt, against the 3 deg limit of ``rms_phase_error_model``.
+
+Wake-up and power-down
+----------------------
+
+The sequence below is that of ``rtl/dp_ctrl.sv``. Every count is in cycles of CLK_INT, the limiter's ungated output,
+which runs at the ring's frequency.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Step
+     - Event
+     - Logic
+   * - 1
+     - PD falls. The bias lines settle, the ring starts and the limiter begins to toggle CLK_INT.
+     - The synchroniser waits for CLK_INT.
+   * - 2
+     - Second rising edge of CLK_INT.
+     - The two-flop reset synchroniser releases the rest of the logic.
+   * - 3
+     - Falling edges after the second and third rising edges.
+     - PH is sampled on each falling edge.
+   * - 4
+     - Falling edge after the fourth rising edge, or a later one if the two samples before it differ.
+     - The load is decided and registered.
+   * - 5
+     - Next falling edge.
+     - The weight register takes the older sample, which is the code that agreed.
+   * - 6
+     - Rising edges 8 to 71.
+     - The counter counts 64 of them and stops. Its enable leaves a rising-edge flop.
+   * - 7
+     - Falling edge after the 71st rising edge.
+     - EN and RDY rise in the low phase, so OUT starts with a whole high phase.
+   * - 8
+     - Third falling edge after EN rises.
+     - The weight register may take a new code again.
+
+With PH steady, EN rises 70.5 cycles after the first rising edge of CLK_INT. The time before CLK_INT starts is set
+by the limiter's start-up from sleep (row ``limiter_startup``).
+
+.. list-table:: Wake-up at 200 MHz (``wake``, whole circuit, CI run of commit b1af72b)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Wake-up time, PD release to the first edge after which every edge lies within 5 deg of the settled phase
+       (row ``wakeup_time``, at most 1000 ns)
+     - 377.7 ns
+     - 384.1 ns
+     - 369.6 ns
+   * - RDY after release
+     - 375.5 ns
+     - 382.2 ns
+     - 367.4 ns
+   * - I-tap cycles from release to RDY
+     - 75
+     - 76
+     - 74
+   * - Ring start, I-tap swing at half its final peak
+     - 1.16 ns
+     - 1.82 ns
+     - 0.81 ns
+   * - VBN_W settled within 1 %
+     - 70.8 ns
+     - 78.4 ns
+     - 62.6 ns
+
+At 300 MHz, with PH swapped between 0 and 16 every five cycles through the hold, RDY rose 265.0, 267.0 and 251.1 ns
+after release, after 80, 80 and 76 I-tap cycles, and the first OUT high time was 0.999, 1.003 and 0.998 of the
+median (``fmax``, same run). The wake figures are taken from a circuit that starts in steady sleep. A short sleep
+followed at once by a release has not been simulated.
+
+PD is asynchronous. When PD rises the synchroniser clears at once, which clears EN and RDY, the PH samples, the
+counter and the weight register (code 0). OUT goes low through the output NAND and CLK_INT is parked low, so a high
+phase in progress can be cut short when PD rises. In sleep every tail is off, the decoders hold every group in the
+dump and no DC path is left from VDD to VSS. The supply current asleep was 0.0545 uA at ff_hot, logic included,
+averaged 1.5 to 2 us after PD rose (row ``pd_current``, ``pd``, CI run of commit b1af72b). This figure excludes the
+ICTL and IREF currents, which the pins keep sinking in sleep.
+
+Phase codes
+-----------
+
+The decoder takes the quadrant from PH[4:3] and the step within it from PH[2:0]. The I magnitudes within a quadrant
+are 15, 15, 14, 12, 11, 8, 6 and 3, and the Q magnitudes are the same in reverse order. They are exchanged in
+quadrants 1 and 3, and the signs of I and Q are ++, -+, -- and +- in quadrants 0 to 3. Each weight in the table is
+therefore 15 cos and 15 sin of PH x 11.25 deg, rounded. Every line has been checked against the decoder table in
+``rtl/dp_ctrl.sv``. The ideal delay is counted from code 0 and is added to a common offset, which the phase rows
+remove by a best fit. A larger code gives a later edge. Rounding alone leaves 0.35 deg rms and 0.70 deg peak of
+phase error and an amplitude within 4 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - PH[4:0]
+     - I weight
+     - Q weight
+     - Ideal delay (deg)
+   * - 0
+     - 00000
+     - 15
+     - 0
+     - 0.00
+   * - 1
+     - 00001
+     - 15
+     - 3
+     - 11.25
+   * - 2
+     - 00010
+     - 14
+     - 6
+     - 22.50
+   * - 3
+     - 00011
+     - 12
+     - 8
+     - 33.75
+   * - 4
+     - 00100
+     - 11
+     - 11
+     - 45.00
+   * - 5
+     - 00101
+     - 8
+     - 12
+     - 56.25
+   * - 6
+     - 00110
+     - 6
+     - 14
+     - 67.50
+   * - 7
+     - 00111
+     - 3
+     - 15
+     - 78.75
+   * - 8
+     - 01000
+     - 0
+     - 15
+     - 90.00
+   * - 9
+     - 01001
+     - -3
+     - 15
+     - 101.25
+   * - 10
+     - 01010
+     - -6
+     - 14
+     - 112.50
+   * - 11
+     - 01011
+     - -8
+     - 12
+     - 123.75
+   * - 12
+     - 01100
+     - -11
+     - 11
+     - 135.00
+   * - 13
+     - 01101
+     - -12
+     - 8
+     - 146.25
+   * - 14
+     - 01110
+     - -14
+     - 6
+     - 157.50
+   * - 15
+     - 01111
+     - -15
+     - 3
+     - 168.75
+   * - 16
+     - 10000
+     - -15
+     - 0
+     - 180.00
+   * - 17
+     - 10001
+     - -15
+     - -3
+     - 191.25
+   * - 18
+     - 10010
+     - -14
+     - -6
+     - 202.50
+   * - 19
+     - 10011
+     - -12
+     - -8
+     - 213.75
+   * - 20
+     - 10100
+     - -11
+     - -11
+     - 225.00
+   * - 21
+     - 10101
+     - -8
+     - -12
+     - 236.25
+   * - 22
+     - 10110
+     - -6
+     - -14
+     - 247.50
+   * - 23
+     - 10111
+     - -3
+     - -15
+     - 258.75
+   * - 24
+     - 11000
+     - 0
+     - -15
+     - 270.00
+   * - 25
+     - 11001
+     - 3
+     - -15
+     - 281.25
+   * - 26
+     - 11010
+     - 6
+     - -14
+     - 292.50
+   * - 27
+     - 11011
+     - 8
+     - -12
+     - 303.75
+   * - 28
+     - 11100
+     - 11
+     - -11
+     - 315.00
+   * - 29
+     - 11101
+     - 12
+     - -8
+     - 326.25
+   * - 30
+     - 11110
+     - 14
+     - -6
+     - 337.50
+   * - 31
+     - 11111
+     - 15
+     - -3
+     - 348.75
+
+The common offset of OUT behind the internal I tap at 250 MHz was 101.9, 118.8 and 87.7 deg at tt, ss_cold and
+ff_hot (``rot``, CI run of commit b1af72b), so the absolute delay of OUT moves with the corner while the steps
+between codes hold.
+
+Integration notes
+-----------------
+
+Control and reference currents
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ICTL and IREF must come from current sources on VDD, for example a PMOS mirror output as in the benches. At ss_cold
+(1.62 V) and 200 uA the ICTL pin leaves such a source at least 0.87 V, and the design rule keeps at least 0.3 V. The
+pins keep sinking both currents in sleep, because VBN_R and VBN_W are the pins' own gate lines and are kept charged
+so that they need not be recharged through a 20 uA pin at wake. Neither current is included in the active power or
+the sleep current. A host that turns the sources off in sleep lets these lines discharge, and wake-up from that
+state has not been simulated.
+
+The ``tune`` and ``tune_curve`` benches feed ICTL from a PMOS mirror whose output depends on the pin's voltage.
+In the tuning-curve run it delivered 193.7 uA instead of 200 uA at ss_cold and 21.0 uA instead of 20 uA at ff_hot,
+which makes both tuning figures slightly pessimistic.
+
+Setting the frequency
+~~~~~~~~~~~~~~~~~~~~~
+
+The output frequency is the ring's, and it is set only by ICTL. The macro has no frequency loop, so the host must
+set ICTL for the wanted frequency at its own process, supply and temperature. The curve in ``doc/plots/tuning.png``
+comes from ``make tuning-curve`` on 2026-12-23, eight log-spaced points a corner at the corner's own temperature,
+with bias and ring on their schematics and the extracted array as load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ICTL at the pin
+     - Ring frequency
+   * - tt, 27 C
+     - 20.4 to 197.9 uA
+     - 77.5 to 481.8 MHz
+   * - ss_cold, -20 C
+     - 19.7 to 193.7 uA
+     - 56.4 to 351.4 MHz
+   * - ff_hot, 85 C
+     - 21.0 to 202.2 uA
+     - 106.2 to 646.8 MHz
+
+Within the 200 to 300 MHz band the frequency rises about as ICTL to the power 0.75 to 0.8, that is 1.5 MHz per uA
+at ss_cold, 2.3 MHz per uA at tt and 3.4 MHz per uA at ff_hot. With mismatch alone, at a fixed 82.35 uA and tt, the
+I-tap frequency over 24 fixed-seed samples spread from 239.7 to 264.9 MHz, a sigma of 2.6 % (``quad``, one
+``signoff sim`` at tt on 2026-12-23, extracted array).
+
+The 32-code phase rows are measured at 250 MHz. At 300 MHz only codes 0 and 4, the wake hold and code changes of
+one step, 90 deg and 180 deg are simulated (``fmax``), and at 200 MHz only the wake-up. No 32-code figure exists at
+the band's edges.
+
+Output load
+~~~~~~~~~~~
+
+OUT is a tapered inverter driver sized for the lumped tree model of 200 ohm in series with 1 pF. The duty cycle
+over the 32 codes was 49.3 to 50.4 % at the three corners and the active power 7.31 mW at tt and 250 MHz into this
+load (CI run of commit b1af72b).
+
+PH timing
+~~~~~~~~~
+
+PH may change at any time, since it is sampled on falling edges of CLK_INT and taken only when two successive
+samples agree. A change is therefore applied two to three cycles after it is made, and a bit that moves near a
+sampling edge cannot load a mixed code. During wake-up the register takes its first code before the hold count
+starts and then holds it until two cycles of released output have passed, so PH must stay steady over two
+successive falling edges for the count to start at all. Once RDY is high, no output cycle is lost at a code change
+(row ``code_change_cycles_lost``). A 180 deg change may come out as one period of 1.5 or of 0.5 I-tap periods. At
+ss_cold the change from code 4 to 20 gave the shorter period, and the other corners gave the longer one.
+
+Power-down
+~~~~~~~~~~
+
+PD acts at once and does not wait for the low phase, so a high phase in progress can be cut short when PD rises.
+Logic fed from OUT must tolerate one short pulse on entering sleep. RDY falls with PD.
+
+Open items
+~~~~~~~~~~
+
+These items stand in ``signoff/pending`` at this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - State
+   * - Period jitter (stretch)
+     - An estimate from .noise at 200 MHz, schematic ring with the extracted array as load, gives 3.24 ps at ff_hot
+       against 3 ps (2.59 ps at tt, 2.41 ps at ss_cold). It is not a transient noise result.
+   * - Ring tail headroom
+     - At ss_cold, -20 C and ICTL = 200 uA the ring tails keep 0.16 V against the architecture's 0.25 V budget.
+       The tuning row still holds 350.4 MHz there.
+   * - Array tail headroom at a crossing
+     - At ss, 1.62 V, -20 C with low R and C the array tails keep 11 mV less than the 0.25 V budget. The cell
+       still meets its rows there.
+   * - Weighting cell phase turn at a crossing
+     - At ff, 1.98 V, 85 C with high R and C one cell turns 2.01 deg across gain codes 3 to 15 against the 2 deg
+       row, because the units shared between SUM_P and SUM_N move the load's pole with the code.
+   * - Logic flow
+     - The routed logic's timing at a 3.33 ns clock is not yet signed off. A run of the flow misses setup at the
+       slow corner (``doc/failures/logic_flow_slow_corner.rst``), so the release of EN at 300 MHz and the slow
+       corner rests on the transistor runs of the unrouted kit cells alone.
+   * - CI time
+     - The whole sign-off takes about 49 min on 8 cores (2914 s in the CI run of commit b1af72b) against a 30 min
+       aim. This has no effect on the circuit.
+
+Plots
+-----
+
+.. figure:: plots/tuning.png
+
+   Ring frequency against ICTL at the pin for the three corners at their own temperatures, bias and ring on their
+   schematics with the extracted array as load, made by ``make tuning-curve`` (run of 2026-12-23).
+
+.. figure:: plots/rot_error_corners.png
+
+   Phase error against code at 250 MHz for every corner, whole circuit with the extracted array and the logic as
+   kit cells, made by ``make plots`` from the sign-off run named in the table of characteristics.
+
+.. figure:: plots/wake_tt.png
+
+   I tap, OUT, RDY and VBN_W against time from PD release at tt and 200 MHz, whole circuit with the extracted
+   array and the logic as kit cells, made by ``make plots`` from the same sign-off run.
+
+.. figure:: plots/dp_warray_layout.png
+
+   The drawn weighting array as placed in Magic from the kit's device generators, made by ``make layout``.
