@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib model.tcl]
 
 lassign [bench::operating_point [bench::param f_op]] ictl frequency
-set text [model::run $ictl $frequency model_]
+set text [model::run $ictl $frequency]
 puts $text
 
 # a mismatch sample prints the same figure under the name that the mismatch row reads

@@ -38,7 +38,7 @@ set text [bench::python diophase.phase [file join [bench::dir] rot.dat] --start 
 puts $text
 
 # the phase-domain model from block runs at the same control current
-set model [model::run $ictl $frequency model_]
+set model [model::run $ictl $frequency]
 puts $model
 set transistors [dict get [bench::figures $text rms_err_deg] rms_err_deg]
 set modelled [dict get [bench::figures $model model_rms_err_deg] model_rms_err_deg]

@@ -73,9 +73,8 @@ proc model::osdi {} {
     return $path
 }
 
-# the block run at this control current, its parameters, and the model's error over the codes; every printed
-# figure carries the prefix
-proc model::run {ictl frequency prefix} {
+# the block run at this control current, its parameters, and the model's error over the codes
+proc model::run {ictl frequency} {
     variable settle_periods
     set osdi [osdi]
     set dir [bench::dir]
@@ -85,9 +84,8 @@ proc model::run {ictl frequency prefix} {
     set parameters [file join $dir model_parameters.txt]
     set text [bench::python diophase.model extract [file join $dir model_block.dat] $schedule \
         --vdd [bench::param vdd] --settle $settle_periods --out $parameters]
-    regsub -all -line {^model_} $text $prefix text
     puts $text
     bench::python diophase.model deck $parameters --osdi $osdi --out [file join $dir model_codes.sp]
-    set log [bench::run_deck model_codes]
-    return [bench::python diophase.model errors [file join $dir model_codes.log] --table --prefix $prefix]
+    bench::run_deck model_codes
+    return [bench::python diophase.model errors [file join $dir model_codes.log] --table --prefix model_]
 }

@@ -184,10 +184,8 @@ def model_deck(parameters, osdi):
         i_weight, q_weight = weights(code)
         i_pair, q_pair = parameters.phasors[("i", i_weight)], parameters.phasors[("q", q_weight)]
         values = {"i": i_pair, "q": q_pair, "rest": parameters.rest}
-        cards = " ".join(f"{name}{order}_{part}={getattr(pair[index], part):.9g}"
-                         for name, pair in values.items() for index, order in enumerate((1, 3))
-                         for part in ("real", "imag"))
-        cards = cards.replace("_real=", "_re=").replace("_imag=", "_im=")
+        cards = " ".join(f"{name}{order}_re={pair[index].real:.9g} {name}{order}_im={pair[index].imag:.9g}"
+                         for name, pair in values.items() for index, order in enumerate((1, 3)))
         lines.append(f".model code{code} dp_model {cards} skew_deg={parameters.skew_deg:.9g} "
                      f"limiter_deg={parameters.limiter_deg:.9g}")
         lines.append(f"n{code} out{code} code{code}")
