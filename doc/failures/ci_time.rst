@@ -48,3 +48,13 @@ then took 180 s and ``dp_warray.toml`` about 85 s. The budget stays unmet.
 
 The CI of commit b1af72b, after a bench change that leaves every run's length as it was, took 2914 s (the
 32-code transients 1459, 1606 and 1392 s, ``fmax`` 1205 to 1447 s).
+
+The CI of commit 7028148, which adds the model's 27 runs, the model step at the end of ``rot``, the logic's
+bench and its flow, took 3425 s (the 32-code benches 1313 to 1532 s with their block runs, ``fmax`` 1012 to 1220 s,
+the two model-figure faults about 390 s each).
+
+A CI run of commit 764fce5 on 2026-12-23 failed: ``rot`` at ss_cold had not finished after its 60 minutes. For most
+of that run an earlier CI run that had been killed left three of its ngspice runs going, so eleven
+simulations shared the eight cores, and the 32-code benches took 3287 to 3600 s instead of about 1500 s. The run is
+not a measure of the CI's time, and it shows that ``rot`` keeps only about twice its normal length under its
+time-out.
