@@ -61,13 +61,15 @@ change moves only the differential signal, and a weight changes amplitude withou
     The sums are AC-coupled into an NMOS pre-amplifier and an NMOS limiting stage on VBN_W. These drive the NMOS
     half of a self-biased complementary differential stage, whose PMOS half is AC-coupled and biased at the stage's
     own self-bias point. A restoring inverter, biased at its own threshold from a shorted replica, slices the
-    stage's output. Its output feeds a two-inverter buffer to the logic (CLK_INT) and a NAND with EN followed by a
-    tapered inverter driver into the tree.
+    stage's output. Its output feeds a two-inverter buffer to the logic (CLK_INT) and a NAND followed by a
+    tapered inverter driver into the tree. The NAND's other input is EN held in a latch that is open while the
+    inverter's output is low, so the NAND opens and closes only in a low phase of its own clock.
 
 ``dp_ctrl``
     The logic is SystemVerilog (``rtl/dp_ctrl.sv``), mapped onto sky130_fd_sc_hd cells and clocked from CLK_INT.
     It contains the reset synchroniser, the PH sampler and register, the 64-cycle wake hold and the quadrant
-    decoder that gives the sign and magnitude of each cell. RDY is EN.
+    decoder that gives the sign and magnitude of each cell. EN leaves the counter's rising-edge flop, and RDY
+    rises on the falling edge after it, when the limiter's latch passes EN.
 
 Pins
 ----
@@ -110,7 +112,8 @@ PH1 PH0 OUT RDY, in that order.
    * - OUT
      - out
      - CMOS, VDD and VSS
-     - demodulation clock, sized for a 200 ohm and 1 pF tree, low while RDY is low
+     - demodulation clock, sized for a 200 ohm and 1 pF tree, low while RDY is low, but for the rest of a high
+       phase in progress when PD rises
    * - RDY
      - out
      - CMOS, VDD and VSS
@@ -411,15 +414,17 @@ which runs at the ring's frequency.
      - The weight register takes the older sample, which is the code that agreed.
    * - 6
      - Rising edges 8 to 71.
-     - The counter counts 64 of them and stops. Its enable leaves a rising-edge flop.
+     - The counter counts 64 of them and stops. Its enable leaves a rising-edge flop. EN, the counter's top bit,
+       rises just after the 71st rising edge, while the limiter's latch is closed.
    * - 7
      - Falling edge after the 71st rising edge.
-     - EN and RDY rise in the low phase, so OUT starts with a whole high phase.
+     - The latch in ``dp_lim`` passes EN to the output NAND and RDY rises, both in the low phase, so OUT starts
+       with a whole high phase at the 72nd rising edge.
    * - 8
-     - Third falling edge after EN rises.
+     - Third falling edge after RDY rises.
      - The weight register may take a new code again.
 
-With PH steady, EN rises 70.5 cycles after the first rising edge of CLK_INT. The time before CLK_INT starts is set
+With PH steady, RDY rises 70.5 cycles after the first rising edge of CLK_INT. The time before CLK_INT starts is set
 by the limiter's start-up from sleep (row ``limiter_startup``).
 
 .. list-table:: Wake-up at 200 MHz (``wake``, whole circuit, CI run of commit b1af72b)
@@ -457,8 +462,9 @@ median (``fmax``, same run). The wake figures are taken from a circuit that star
 followed at once by a release has not been simulated.
 
 PD is asynchronous. When PD rises the synchroniser clears at once, which clears EN and RDY, the PH samples, the
-counter and the weight register (code 0). OUT goes low through the output NAND and CLK_INT is parked low, so a high
-phase in progress can be cut short when PD rises. In sleep every tail is off, the decoders hold every group in the
+counter and the weight register (code 0). The limiter's latch keeps EN's fall from the output NAND until the NAND's
+clock is low, but PD also stops the limiter and parks that clock low, which ends OUT's high phase. A high phase in
+progress can therefore still be cut short when PD rises. In sleep every tail is off, the decoders hold every group in the
 dump and no DC path is left from VDD to VSS. The supply current asleep was 0.0545 uA at ff_hot, logic included,
 averaged 1.5 to 2 us after PD rose (row ``pd_current``, ``pd``, CI run of commit b1af72b). This figure excludes the
 ICTL and IREF currents, which the pins keep sinking in sleep.
@@ -718,7 +724,8 @@ ss_cold the change from code 4 to 20 gave the shorter period, and the other corn
 Power-down
 ~~~~~~~~~~
 
-PD acts at once and does not wait for the low phase, so a high phase in progress can be cut short when PD rises.
+PD acts at once and does not wait for the low phase: it parks the limiter's clock low, so a high phase in progress
+can be cut short when PD rises.
 Logic fed from OUT must tolerate one short pulse on entering sleep. RDY falls with PD.
 
 Open items

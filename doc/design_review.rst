@@ -162,14 +162,16 @@ Second review of the plan
      - EN leaves a falling-edge flop and has half a period to reach the output NAND; at 300 MHz and ss_cold it can
        arrive after CLK_INT rises and cut the first pulse.
      - breaks
-     - ``fmax`` releases at 300 MHz at every corner, so ``top_frequency_first_pulse`` sees a late EN on
-       transistors. The logic's flow sets EN's output delay against the next CLK_INT rise: the duty error
-       (0.10 ns), the NAND (0.15 ns) and the lead of the NAND's clock over CLK_INT (0.16 ns).
-     - ``fmax`` at ss_cold; ``flow`` (row ``flow_setup_slack``)
-     - ``fmax`` at ss_cold releases without a cut pulse (0.941 in the first cut, 1.003 in the CI run of b1af72b),
-       but the logic has no clock tree there. ``flow`` at ss_n40C_1v60 misses the budget by 0.688 ns, because the
-       tree and the falling-edge reset flop take 1.94 ns of the 1.255 ns. Open (pending): EN needs a rising-edge
-       launch and a latch at the output NAND (``doc/failures/logic_flow_slow_corner.rst``).
+     - EN leaves the count's rising-edge flop and ``dp_lim`` holds it in a latch that is open while the NAND's clock
+       is low, so EN has a whole period and the NAND still opens in a low phase. ``fmax`` releases at 300 MHz at
+       every corner, so ``top_frequency_first_pulse`` sees a late EN on transistors. The logic's flow sets EN's
+       output delay against the next CLK_INT rise: the latch (0.30 ns) and the lead of the NAND's clock over
+       CLK_INT (0.16 ns).
+     - ``fmax`` at ss_cold; ``flow`` (row ``flow_setup_slack``); ``logic`` (case ``en_low_phase``)
+     - With EN from the falling-edge flop, ``fmax`` at ss_cold released without a cut pulse (1.003 in the CI run
+       of b1af72b) on the unrouted cells, but ``flow`` at ss_n40C_1v60 missed the budget by 0.688 ns. With the
+       rising-edge launch and the latch, ``flow`` gives 0.67 ns of slack on EN and 0.201 ns on the worst endpoint
+       (``doc/failures/logic_flow_slow_corner.rst``). Fixed.
 
 Review of the first cut
 -----------------------

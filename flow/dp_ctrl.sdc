@@ -25,15 +25,16 @@ set_max_delay $period -ignore_clock_latency -from [get_ports {PD PH[*]}]
 set_false_path -hold -from [get_ports {PD PH[*]}]
 
 # EN to the limiter
-# EN leaves a falling-edge flop and must settle at the output NAND before the next CLK_INT rise, or the first
-# released pulse is cut. The budget is taken against that rise, less the duty error of the fall (the 47 to 53 %
-# duty row, 3 % of the period), the NAND's own delay, and the lead of the NAND's clock. The NAND is clocked from the
-# restoring inverter's output, which leads CLK_INT at this port by the limiter's two-inverter clock buffer (0.16 ns
-# on the schematic at ss, -20 C, 1.62 V into one clock buffer's input).
-set duty_error [expr {0.03 * $period}]
-set nand_delay 0.15
+# EN leaves the count's rising-edge flop. The limiter holds it in a latch that is open while the output NAND's clock
+# is low, so the NAND opens only in a low phase; EN must pass that latch before the next CLK_INT rise, or the first
+# released pulse is cut. The budget is taken against that rise, less the latch's delay from EN to its output (0.30 ns
+# at most on the schematic at ss, -20 C, 1.62 V) and the lead of the NAND's clock. The NAND and its latch are clocked
+# from the restoring inverter's output, which leads CLK_INT at this port by the limiter's two-inverter clock buffer
+# (0.16 ns on the schematic at ss, -20 C, 1.62 V into one clock buffer's input). The latch closes at that lead, before
+# EN can move after the same rise, so the hold bound is the rise itself.
+set latch_delay 0.30
 set clock_lead 0.16
-set_output_delay -clock clk -max [expr {$duty_error + $nand_delay + $clock_lead}] [get_ports EN]
+set_output_delay -clock clk -max [expr {$latch_delay + $clock_lead}] [get_ports EN]
 set_output_delay -clock clk -min 0 [get_ports EN]
 
 # weights and RDY

@@ -40,8 +40,8 @@ module dp_ctrl (
 
     // wake sequence
     // The register takes its first code before the count starts and a new one no earlier
-    // than the third falling edge after EN rises, so a phase step never lands in the count.
-    logic       loaded, counting, released, load, take;
+    // than the third falling edge after RDY rises, so a phase step never lands in the count.
+    logic       loaded, counting, ready, released, load, take;
     logic [1:0] settle;
     logic [6:0] count;
 
@@ -54,14 +54,14 @@ module dp_ctrl (
             load     <= 1'b0;
             loaded   <= 1'b0;
             settle   <= 2'b00;
-            EN       <= 1'b0;
+            ready    <= 1'b0;
             released <= 1'b0;
         end else begin
             load     <= take;
             if (take) loaded <= 1'b1;
             settle   <= {settle[0], loaded};
-            EN       <= count[6];
-            released <= EN;
+            ready    <= count[6];
+            released <= ready;
         end
 
     // Counting is taken on the rising edge so that the count enable has a whole period. The second settle stage
@@ -75,7 +75,11 @@ module dp_ctrl (
             if (counting && !count[6]) count <= count + 7'd1;
         end
 
-    assign RDY = EN;
+    // EN leaves the count's rising-edge flop, so it has a whole period to reach the limiter, which holds it in a
+    // latch that is open only while the output NAND's clock is low. The NAND therefore opens in the low phase after
+    // the 71st rising edge, and the first released pulse is whole. RDY rises on that falling edge.
+    assign EN  = count[6];
+    assign RDY = ready;
 
     // quadrant decoder
     logic [3:0] mag_cos, mag_sin;

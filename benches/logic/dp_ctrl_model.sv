@@ -25,13 +25,14 @@ endpackage
 // The wake-up sequence in clock edges, counted as rising edges after PD falls, as in the design. The synchroniser
 // lets go at the second rise, PH is sampled on the falls after the second and third, a load is decided on the fall
 // after the fourth, and the weights take the older sample on the fall after the fifth. The count takes rises 8 to
-// 71 and EN rises on the fall after the 71st. Once EN is high a decision waits for one fall with EN high, so a new
-// code reaches the weights no earlier than the third fall after EN rises.
+// 71, EN rises at the 71st and RDY on the fall after it. Once RDY is high a decision waits for one fall with RDY
+// high, so a new code reaches the weights no earlier than the third fall after RDY rises.
 module dp_ctrl_model (
     input  logic       CLK,
     input  logic       PD,
     input  logic [4:0] PH,
     output logic       en,
+    output logic       ready,
     output int         weight_i,
     output int         weight_q
 );
@@ -56,6 +57,7 @@ module dp_ctrl_model (
         loaded = 1'b0;
         pending = 1'b0;
         en = 1'b0;
+        ready = 1'b0;
         weight_i = dp_ctrl_weights::weight_i(5'd0);
         weight_q = dp_ctrl_weights::weight_q(5'd0);
     endtask
@@ -67,8 +69,12 @@ module dp_ctrl_model (
         if (PD)
             sleep();
         else begin
-            if (rises >= SYNC_RISES && settled >= SETTLE_FALLS && counted < HOLD_RISES)
+            if (rises >= SYNC_RISES && settled >= SETTLE_FALLS && counted < HOLD_RISES) begin
                 counted++;
+                // after the bench's own edge counters have read this edge
+                if (counted == HOLD_RISES)
+                    en <= 1'b1;
+            end
             if (rises < SYNC_RISES)
                 rises++;
         end
@@ -82,10 +88,10 @@ module dp_ctrl_model (
         else if (rises >= SYNC_RISES) begin
             load = samples >= 2 && newest == previous && (!loaded || released >= RELEASED_FALLS);
 
-            if (en && released < RELEASED_FALLS)
+            if (ready && released < RELEASED_FALLS)
                 released++;
-            if (counted == HOLD_RISES)
-                en = 1'b1;
+            if (en)
+                ready = 1'b1;
             if (loaded && settled < SETTLE_FALLS)
                 settled++;
 

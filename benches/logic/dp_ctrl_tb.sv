@@ -37,11 +37,11 @@ module dp_ctrl_tb;
     wire EN, RDY, SI, SQ;
     wire [3:0] MI, MQ;
 
-    wire model_en;
+    wire model_en, model_ready;
     int model_i, model_q;
 
     dp_ctrl dut (.CLK(CLK), .PD(PD), .PH(PH), .EN(EN), .RDY(RDY), .SI(SI), .MI(MI), .SQ(SQ), .MQ(MQ));
-    dp_ctrl_model model (.CLK(CLK), .PD(PD), .PH(PH), .en(model_en), .weight_i(model_i), .weight_q(model_q));
+    dp_ctrl_model model (.CLK(CLK), .PD(PD), .PH(PH), .en(model_en), .ready(model_ready), .weight_i(model_i), .weight_q(model_q));
 
     function automatic int dut_i();
         return signed_weight(SI, MI);
@@ -105,12 +105,34 @@ module dp_ctrl_tb;
     always @(posedge model_en)
         model_rise = rises_after_release;
 
-    // EN moves in the low phase, or at once when PD rises
+    // The limiter holds EN in a latch that is open while its clock is low (dp_lim), and that latch's output opens
+    // the output NAND. This is the same latch in behaviour, on the logic's own clock.
+    logic gate = 1'b0;
+
+    always @(CLK or EN)
+        if (CLK === 1'b0)
+            gate = EN;
+
+    // EN moves within a quarter period after a rising edge, or at once when PD rises, so it has the rest of the
+    // period to reach the latch; the latched enable moves only in the low phase
+    realtime last_rise = -1.0e9;
+
+    always @(posedge CLK)
+        last_rise = $realtime;
+
     always @(EN)
         if ($realtime > 0) begin
             checks[EN_PHASE]++;
-            if (CLK !== 1'b0 && PD !== 1'b1 && $realtime - pd_rise_time > PD_CLEAR)
-                mismatch(EN_PHASE, $sformatf("EN went to %b while CLK was %b", EN, CLK));
+            if ($realtime - last_rise > QUARTER && PD !== 1'b1 && $realtime - pd_rise_time > PD_CLEAR)
+                mismatch(EN_PHASE, $sformatf("EN went to %b %0.3f ns after a rising edge", EN,
+                                             $realtime - last_rise));
+        end
+
+    always @(gate)
+        if ($realtime > 0) begin
+            checks[EN_PHASE]++;
+            if (CLK !== 1'b0)
+                mismatch(EN_PHASE, $sformatf("the latched enable went to %b while CLK was %b", gate, CLK));
         end
 
     // comparison a quarter period after every edge
@@ -142,8 +164,8 @@ module dp_ctrl_tb;
                                                dut_i(), dut_q(), allowed_codes[0], allowed_codes[1], allowed_codes[2]));
             end
             checks[RDY_EN]++;
-            if (RDY !== EN)
-                mismatch(RDY_EN, $sformatf("RDY %b, EN %b", RDY, EN));
+            if (RDY !== model_ready)
+                mismatch(RDY_EN, $sformatf("RDY %b, reference %b", RDY, model_ready));
         end
         if (watching) begin
             if (dut_i() != last_i || dut_q() != last_q)
@@ -184,16 +206,17 @@ module dp_ctrl_tb;
         PD = 1'b0;
     endtask
 
-    // a whole wake-up, with EN on the reference's rising edge
+    // a whole wake-up, with EN and RDY on the reference's rising edge
     task automatic wait_ready(input int which);
         int waited = 0;
-        while (!(EN === 1'b1 && model_en === 1'b1) && waited < READY_LIMIT) begin
+        while (!(EN === 1'b1 && model_en === 1'b1 && RDY === 1'b1 && model_ready === 1'b1) && waited < READY_LIMIT) begin
             @(posedge CLK);
             waited++;
         end
         checks[which]++;
         if (waited >= READY_LIMIT)
-            mismatch(which, $sformatf("no wake-up within %0d cycles (EN %b, reference %b)", READY_LIMIT, EN, model_en));
+            mismatch(which, $sformatf("no wake-up within %0d cycles (EN %b, RDY %b, reference %b %b)", READY_LIMIT,
+                                      EN, RDY, model_en, model_ready));
         else if (dut_rise != model_rise || ready_rise != model_rise)
             mismatch(which, $sformatf("EN rose %0d and RDY %0d rising edges after release, reference %0d",
                                       dut_rise, ready_rise, model_rise));

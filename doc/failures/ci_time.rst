@@ -58,3 +58,10 @@ of that run an earlier CI run that had been killed left three of its ngspice run
 simulations shared the eight cores, and the 32-code benches took 3287 to 3600 s instead of about 1500 s. The run is
 not a measure of the CI's time, and it shows that ``rot`` keeps only about twice its normal length under its
 time-out.
+
+The CI that ran when commit 764fce5 was submitted, on the machine that lands the work, failed after 5175 s:
+``fmax`` at tt and at ss_cold reached the bench's 30 min time-out, and ``rot`` took 1875 to 2537 s (1313 to
+1532 s in the CI of 7028148 here). Nothing in the circuit or the benches had changed between the two; the run was
+about 1.3 to 1.7 times slower than the runs here. A time-out is the sign-off's guard against a run that hangs and
+judges nothing of the circuit, so ``fmax`` now has 60 min like ``rot``, which leaves it about three times its length
+here. Its CPU budget, 2 min in the architecture, stays unmet and stands in ``bench_cpu_budgets``.

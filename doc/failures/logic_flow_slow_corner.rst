@@ -70,7 +70,8 @@ The reference model in ``benches/logic`` carries the new latencies and the testb
    * - ``logic``
      - ``/tmp/rtl/logic2``
      - failures 0 and unknown_outputs 0 on the RTL and on the mapped netlist
-   * - ``logic`` with ``logic_en_on_rising_edge.patch``, on a copy
+   * - ``logic`` with the planted fault of that time (EN set on the counter's rising edge, which was then a fault),
+       on a copy
      - ``/tmp/rtl/logic_fault2``
      - failures 336, so the fault is caught
    * - ``flow``
@@ -90,10 +91,60 @@ tightest of them are ``sample_old`` through the decoder into ``MQ[1]`` (0.09 ns)
 from 112 cells (1388.8 um2) to 109 cells (1402.6 um2), and from 1385 to 1399 transistors in the kit's cell
 netlists.
 
-Open
-----
+EN's launch
+-----------
 
-The EN port still misses by 0.69 ns at the slow corner, the only endpoint that does. The flop's clock-to-output
-(0.95 ns) and the output buffer (0.25 ns) behind 0.74 ns of falling-edge clock tree cannot fit the 1.255 ns left
-after the falling edge. EN must be launched from a rising-edge flop and gated with a latch in ``dp_lim`` that is
-transparent while the NAND's clock is low, as a clock-gating cell does. Until then ``flow_setup_slack`` stays unmet.
+After the change above, the EN port still missed by 0.69 ns at the slow corner, the only endpoint that did. The
+flop's clock-to-output (0.95 ns) and the output buffer (0.25 ns) behind 0.74 ns of falling-edge clock tree cannot fit
+the 1.255 ns left after the falling edge.
+
+EN is now launched from the rising edge and held in ``dp_lim``, as a clock-gating cell does:
+
+- ``rtl/dp_ctrl.sv`` gives EN straight from ``count[6]``, a rising-edge flop. The falling-edge flop that was EN is
+  kept as ``ready``, which drives RDY and the ``released`` stage, so RDY and the decision to take a new code keep
+  their old edges.
+- ``circuits/dp_lim.spice`` holds EN in a latch that is open while R, the output NAND's clock, is low, and the NAND
+  takes the latch's output. EN rises just after the 71st rising edge, the latch passes it in the low phase that
+  follows, and the first released pulse is the 72nd rising edge, as before. In sleep R is parked low, so the latch
+  is open and follows EN, which the logic clears.
+- ``flow/dp_ctrl.sdc`` takes EN's budget against the next CLK_INT rise, less the latch's delay (0.30 ns) and the
+  lead of the NAND's clock (0.16 ns). A throwaway deck of the latch alone at ss, -20 C and 1.62 V, driven by a
+  300 MHz clock with 150 ps edges (``/tmp/en/latch``), gave 0.23 ns from EN to the latch's output for a rise and
+  0.29 ns for a fall while open, and held a fall of EN in the high phase until 0.29 ns after the clock fell.
+- The logic bench holds the same latch in behaviour on the logic's clock. Its case ``en_low_phase`` checks that EN
+  moves only within a quarter period after a rising edge, or when PD rises, and that the latch's output moves only
+  in the low phase. ``rdy_follows_en`` checks RDY against the reference model's, which rises on the fall after EN.
+  The planted logic fault, which set EN on the counter's rising edge, describes the design now, so it was replaced
+  by a hold one cycle short (``tests/faults/logic_hold_one_short.patch``).
+
+.. list-table:: Runs after EN's change, 2026-12-23
+   :header-rows: 1
+
+   * - Run
+     - Folder
+     - Result
+   * - ``logic``
+     - ``/tmp/en/logic1``
+     - failures 0 and unknown_outputs 0 on the RTL and on the mapped netlist
+   * - ``logic`` with ``logic_hold_one_short.patch``, on a copy
+     - ``/tmp/en/logic_fault``
+     - failures 574, so the fault is caught
+   * - ``logic`` with EN given from the falling-edge flop as before, on a copy
+     - ``/tmp/en/logic_old``
+     - failures 220, 55 of them in ``en_low_phase``, so the new check sees the old launch
+   * - ``flow``
+     - ``/tmp/en/flow1``
+     - routed layout with its own extraction at each corner: setup slack 0.201 ns (slow, ``sample_old[2]`` through
+       the decoder into ``mi_inv[0]``) and 1.32 ns (fast), EN's own setup slack 0.67 ns (slow) and 2.15 ns (fast),
+       hold slack 0.23 ns (slow) and 0.136 ns (fast), violations 0
+   * - ``wake`` at tt, whole circuit on transistors with the latch and the new netlist
+     - ``build/bench_wake`` of the work tree
+     - wakeup_time 382.7 ns, RDY at 380.3 ns, 76 cycles of hold, first pulse 0.996 of the median
+   * - ``fmax`` at ss_cold, whole circuit on transistors
+     - ``build/bench_fmax`` of the work tree
+     - first pulse 0.995 of the median, 82 cycles of hold, no pulse missing, no cycle lost at a code change
+   * - ``pd`` at ff_hot, whole circuit on transistors
+     - ``build/bench_pd`` of the work tree
+     - 0.0563 uA asleep
+
+``flow_setup_slack`` is met.

@@ -162,7 +162,7 @@ The planted faults are patches in `tests/faults/`, each applied by `signoff` to 
 | the limiter's complementary stage with its nfet half crossed | `limiter_am_pm` |
 | bit 3's dump driver in the decoder fed from bit 2's nand | `rms_phase_error_model` |
 | the array drawn with one steering slot swapped | LVS of `dp_warray.toml` |
-| EN set on the counter's rising edge | `logic_bench` |
+| the hold counter cleared to 1, so the hold is one cycle short | `logic_bench` |
 
 Three studies run outside CI. `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges (`studies/crossings.toml`, recorded in `doc/crossings.rst`). `make rot-mismatch` runs the
