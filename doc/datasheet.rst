@@ -165,7 +165,7 @@ Operating conditions
 Both current pins are one NMOS Vgs above VSS, behind a low-voltage cascode, so that a host current source on a
 1.62 V supply keeps at least 0.3 V of compliance. The design rule is that each pin stays at or below 1.3 V at its
 largest current. At ICTL = 200 uA the pin measured 0.67 to 0.75 V over the three corners at -20 and 85 C (``tune``,
-CI run of commit b1af72b, bias and ring on their schematics with the extracted array as load). The IREF pin voltage
+CI run of commit 8cfd3df, bias and ring on their schematics with the extracted array as load). The IREF pin voltage
 is not printed by any bench.
 
 Every bench feeds ICTL and IREF from a PMOS mirror output on its own copy of VDD with 1 pF at the pin, and drives
@@ -211,8 +211,8 @@ and ff_hot, the netlists it was simulated on and its status. It is generated fro
 
 .. include:: characteristics.rst
 
-The figures below are printed by the benches beside their rows and hold no limit of their own. Unless a line says
-otherwise they come from the CI run of commit b1af72b (2026-12-23). The weighting array is its extracted layout
+The figures below are printed by the benches beside their rows and hold no limit of their own. They come from the
+CI run of commit 8cfd3df (2026-12-23), the run of the table above. The weighting array is its extracted layout
 (capacitance only) in every line, the other blocks are on their schematics, and the logic runs as the kit's cell
 transistors wherever the bench includes it.
 
@@ -231,69 +231,70 @@ transistors wherever the bench includes it.
      - -35.7 dBc
      - -39.3 dBc
      - ``wcell``, I cell driven by a sine shaped like stage 0, extracted array
-     - CI of b1af72b
-   * - 3rd harmonic at the sum, I cell at 15 driven by the ring
-     - -28.1 dBc
-     - not run
-     - not run
+     - CI of 8cfd3df
+   * - 3rd harmonic at the sum, I cell at 15 driven by the ring (budget -30 dBc)
+     - -28.2 dBc
+     - -28.2 dBc
+     - -28.2 dBc
      - ``model`` block run, extracted array, schematic bias, ring, decoders and limiter
-     - ``signoff sim`` of ``model`` at tt, 2026-12-23
+     - CI of 8cfd3df
    * - ICTL for 250 MHz
-     - 82.3 uA
+     - 82.4 uA
      - 122.3 uA
      - 57.6 uA
      - ``rot`` search, analog chain without the logic
-     - CI of b1af72b
+     - CI of 8cfd3df
    * - Stage 0 amplitude a side at 250 MHz, code 0
      - 276 mV
      - 379 mV
      - 204 mV
      - ``lamp`` search, analog chain without the logic
-     - CI of b1af72b
+     - CI of 8cfd3df
    * - VBN_W settled within 1 % after PD release
      - 70.8 ns
      - 78.4 ns
-     - 62.6 ns
+     - 62.7 ns
      - ``wake`` at 200 MHz, whole circuit
-     - CI of b1af72b
-   * - Sums' common-mode step at a code change
+     - CI of 8cfd3df
+   * - Sums' common-mode step at a code change, largest
      - 2.8 mV
-     - 7.3 mV
+     - 7.5 mV
      - 1.4 mV
      - ``fmax`` at 300 MHz, whole circuit
-     - CI of b1af72b
+     - CI of 8cfd3df
    * - Phase settled within 1 deg after a code change, slowest change
-     - 37.0 ns
-     - not told, the edges scatter
-     - 32.9 ns
+     - 45.3 ns
+     - 116.6 ns
+     - 39.5 ns
      - ``fmax`` at 300 MHz, whole circuit
-     - CI of b1af72b
+     - CI of 8cfd3df
    * - Limiter delay, sum's rising crossing to OUT's rising edge
-     - 45.1 deg
-     - 56.6 deg
-     - 36.9 deg
+     - 45.9 deg
+     - 57.6 deg
+     - 37.7 deg
      - ``lamp``, schematic limiter behind the extracted array
-     - CI of b1af72b
+     - CI of 8cfd3df
    * - Model parameter, Q tap lag beyond 90 deg
      - 0.69 deg
-     - not run
-     - not run
+     - 0.86 deg
+     - 0.58 deg
      - ``model`` block run
-     - ``signoff sim`` of ``model`` at tt, 2026-12-23
+     - CI of 8cfd3df
    * - Model parameter, limiter delay at full scale
-     - 45.8 deg
-     - not run
-     - not run
+     - 46.5 deg
+     - 58.4 deg
+     - 38.4 deg
      - ``model`` block run
-     - ``signoff sim`` of ``model`` at tt, 2026-12-23
+     - CI of 8cfd3df
 
 The ``wcell`` bench drives its cell with a sine, so its 3rd harmonic leaves out the harmonics of the ring's own
-taps. The model's block run drives the array from the ring and reads -28.1 dBc at tt, above the architecture's
--30 dBc budget for the harmonic line. The 32-code rows include the effect of both.
+taps. The model's block run drives the array from the ring and reads -28.2 dBc at every corner (-27.8 to -29.0 dBc
+over the mismatch samples), above the architecture's -30 dBc budget for the harmonic line. The 32-code rows include
+the effect of both.
 
-At ss_cold the code-change bench gives settling times of 13.0 to 93.2 ns where it can tell them. After two of the
-90 and 180 deg changes the edges scatter by up to 1.19 deg about a steady phase, so settling within 1 deg is not
-told there.
+At 300 MHz the code-change bench gives settling times of 18.5 to 45.3 ns at tt, 36.3 to 116.6 ns at ss_cold and 12.8
+to 39.5 ns at ff_hot. The slowest is the 180 deg change back from code 20 to 4 at every corner. After a change the
+edges scatter by up to 0.97 deg about the steady phase.
 
 Phase-domain model
 ------------------
@@ -323,9 +324,11 @@ same control current as its own 32-code transient and holds the difference (row 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every figure in this table is at tt with the extracted array. The model figures come from one ``signoff sim`` of the
-``model`` bench at tt on 2026-12-23. The transistor figures come from the 32-code transient of the whole circuit
-with the logic, for seeds 1 to 5 from the mismatch study in ``doc/mismatch.rst``.
+Every figure in this table is at tt with the extracted array. The model figures come from the ``model`` bench in
+the CI run of commit 8cfd3df. The transistor figures come from the 32-code transient of the whole circuit with the
+logic: the nominal one from ``rot`` in the same run, and seeds 1 to 5 from the mismatch study in
+``doc/mismatch.rst``, whose circuits are those of commit 7a678a6. The logic and EN's launch have changed since; the
+nominal transient reads 1.539 deg in the study and 1.543 deg in this run. The model's seeds are the study's seeds.
 
 .. list-table::
    :header-rows: 1
@@ -335,44 +338,47 @@ with the logic, for seeds 1 to 5 from the mismatch study in ``doc/mismatch.rst``
      - Transistors (deg rms)
      - Transistors minus model (deg)
    * - nominal
-     - 1.403
-     - 1.494 (CI of b1af72b), 1.539 (mismatch study)
-     - 0.09, 0.14
+     - 1.391
+     - 1.543 (CI of 8cfd3df), 1.539 (mismatch study)
+     - 0.15, 0.15
    * - seed 1
-     - 1.466
+     - 1.450
      - 1.698
-     - 0.23
+     - 0.25
    * - seed 2
-     - 1.404
+     - 1.407
      - 1.473
      - 0.07
    * - seed 3
-     - 1.523
+     - 1.516
      - 1.608
      - 0.09
    * - seed 4
-     - 1.557
+     - 1.547
      - 1.762
-     - 0.21
+     - 0.22
    * - seed 5
-     - 1.345
+     - 1.332
      - 1.597
-     - 0.25
+     - 0.27
    * - seed 6
-     - 1.358
+     - 1.346
      - not run
      -
    * - seed 7
-     - 1.362
+     - 1.350
      - not run
      -
    * - seed 8
-     - 1.484
+     - 1.471
      - not run
      -
 
-Over the eight samples the model gives a mean plus three sigma of 1.681 deg. At the same seed the model reads 0.07
-to 0.25 deg lower than the transistors, well within the row's 1 deg. It has not been compared at ss_cold or ff_hot.
+Over the eight samples at tt the model gives a mean plus three sigma of 1.672 deg (1.921 at ss_cold and 1.548 at
+ff_hot). At the same seed the model reads 0.07 to 0.27 deg lower than the transistors, well within the row's 1 deg.
+At the nominal corners the model reads 0.15 deg lower at tt, 0.38 deg lower at ss_cold (1.430 against 1.809) and
+0.18 deg higher at ff_hot (1.413 against 1.229), all in the CI run of commit 8cfd3df (row ``model_agreement``).
+No transistor mismatch sample has been run at ss_cold or ff_hot.
 
 The model's figure depends on the time step of its block run. On a copy of the tt run folder, a 25 ps step instead
 of 100 ps raised the nominal figure from 1.403 to 1.511 deg, and to 1.513 deg with three periods a state and 1.95
@@ -427,7 +433,7 @@ which runs at the ring's frequency.
 With PH steady, RDY rises 70.5 cycles after the first rising edge of CLK_INT. The time before CLK_INT starts is set
 by the limiter's start-up from sleep (row ``limiter_startup``).
 
-.. list-table:: Wake-up at 200 MHz (``wake``, whole circuit, CI run of commit b1af72b)
+.. list-table:: Wake-up at 200 MHz (``wake``, whole circuit, CI run of commit 8cfd3df)
    :header-rows: 1
 
    * - Figure
@@ -436,37 +442,37 @@ by the limiter's start-up from sleep (row ``limiter_startup``).
      - ff_hot
    * - Wake-up time, PD release to the first edge after which every edge lies within 5 deg of the settled phase
        (row ``wakeup_time``, at most 1000 ns)
-     - 377.7 ns
-     - 384.1 ns
-     - 369.6 ns
+     - 382.7 ns
+     - 389.1 ns
+     - 374.6 ns
    * - RDY after release
-     - 375.5 ns
-     - 382.2 ns
-     - 367.4 ns
+     - 380.3 ns
+     - 386.8 ns
+     - 372.2 ns
    * - I-tap cycles from release to RDY
-     - 75
      - 76
-     - 74
+     - 77
+     - 75
    * - Ring start, I-tap swing at half its final peak
-     - 1.16 ns
+     - 1.18 ns
      - 1.82 ns
      - 0.81 ns
    * - VBN_W settled within 1 %
      - 70.8 ns
      - 78.4 ns
-     - 62.6 ns
+     - 62.7 ns
 
-At 300 MHz, with PH swapped between 0 and 16 every five cycles through the hold, RDY rose 265.0, 267.0 and 251.1 ns
-after release, after 80, 80 and 76 I-tap cycles, and the first OUT high time was 0.999, 1.003 and 0.998 of the
+At 300 MHz, with PH swapped between 0 and 16 every five cycles through the hold, RDY rose 268.1, 273.4 and 254.3 ns
+after release, after 81, 82 and 77 I-tap cycles, and the first OUT high time was 1.005, 0.995 and 0.999 of the
 median (``fmax``, same run). The wake figures are taken from a circuit that starts in steady sleep. A short sleep
 followed at once by a release has not been simulated.
 
 PD is asynchronous. When PD rises the synchroniser clears at once, which clears EN and RDY, the PH samples, the
 counter and the weight register (code 0). The limiter's latch keeps EN's fall from the output NAND until the NAND's
 clock is low, but PD also stops the limiter and parks that clock low, which ends OUT's high phase. A high phase in
-progress can therefore still be cut short when PD rises. In sleep every tail is off, the decoders hold every group in the
-dump and no DC path is left from VDD to VSS. The supply current asleep was 0.0545 uA at ff_hot, logic included,
-averaged 1.5 to 2 us after PD rose (row ``pd_current``, ``pd``, CI run of commit b1af72b). This figure excludes the
+progress can therefore still be cut short when PD rises. In sleep every tail is off, the decoders hold every group in
+the dump and no DC path is left from VDD to VSS. The supply current asleep was 0.0563 uA at ff_hot, logic included,
+averaged 1.5 to 2 us after PD rose (row ``pd_current``, ``pd``, CI run of commit 8cfd3df). This figure excludes the
 ICTL and IREF currents, which the pins keep sinking in sleep.
 
 Phase codes
@@ -649,8 +655,8 @@ phase error and an amplitude within 4 %.
      - -3
      - 348.75
 
-The common offset of OUT behind the internal I tap at 250 MHz was 101.9, 118.8 and 87.7 deg at tt, ss_cold and
-ff_hot (``rot``, CI run of commit b1af72b), so the absolute delay of OUT moves with the corner while the steps
+The common offset of OUT behind the internal I tap at 250 MHz was 102.6, 119.9 and 88.4 deg at tt, ss_cold and
+ff_hot (``rot``, CI run of commit 8cfd3df), so the absolute delay of OUT moves with the corner while the steps
 between codes hold.
 
 Integration notes
@@ -696,8 +702,8 @@ with bias and ring on their schematics and the extracted array as load.
 
 Within the 200 to 300 MHz band the frequency rises about as ICTL to the power 0.75 to 0.8, that is 1.5 MHz per uA
 at ss_cold, 2.3 MHz per uA at tt and 3.4 MHz per uA at ff_hot. With mismatch alone, at a fixed 82.35 uA and tt, the
-I-tap frequency over 24 fixed-seed samples spread from 239.7 to 264.9 MHz, a sigma of 2.6 % (``quad``, one
-``signoff sim`` at tt on 2026-12-23, extracted array).
+I-tap frequency over 24 fixed-seed samples spread from 239.7 to 264.9 MHz, a sigma of 2.6 % (``quad``, CI run of
+commit 8cfd3df, extracted array).
 
 The 32-code phase rows are measured at 250 MHz. At 300 MHz only codes 0 and 4, the wake hold and code changes of
 one step, 90 deg and 180 deg are simulated (``fmax``), and at 200 MHz only the wake-up. No 32-code figure exists at
@@ -707,8 +713,8 @@ Output load
 ~~~~~~~~~~~
 
 OUT is a tapered inverter driver sized for the lumped tree model of 200 ohm in series with 1 pF. The duty cycle
-over the 32 codes was 49.3 to 50.4 % at the three corners and the active power 7.31 mW at tt and 250 MHz into this
-load (CI run of commit b1af72b).
+over the 32 codes was 49.2 to 50.4 % at the three corners and the active power 7.32 mW at tt and 250 MHz into this
+load (CI run of commit 8cfd3df).
 
 PH timing
 ~~~~~~~~~
@@ -718,15 +724,16 @@ samples agree. A change is therefore applied two to three cycles after it is mad
 sampling edge cannot load a mixed code. During wake-up the register takes its first code before the hold count
 starts and then holds it until two cycles of released output have passed, so PH must stay steady over two
 successive falling edges for the count to start at all. Once RDY is high, no output cycle is lost at a code change
-(row ``code_change_cycles_lost``). A 180 deg change may come out as one period of 1.5 or of 0.5 I-tap periods. At
-ss_cold the change from code 4 to 20 gave the shorter period, and the other corners gave the longer one.
+(row ``code_change_cycles_lost``). A 180 deg change may come out as one period of 1.5 or of 0.5 I-tap periods. In the
+CI run of commit 8cfd3df both 180 deg changes gave the shorter period at ss_cold, and the longer one at tt and
+ff_hot.
 
 Power-down
 ~~~~~~~~~~
 
 PD acts at once and does not wait for the low phase: it parks the limiter's clock low, so a high phase in progress
-can be cut short when PD rises.
-Logic fed from OUT must tolerate one short pulse on entering sleep. RDY falls with PD.
+can be cut short when PD rises. Logic fed from OUT must tolerate one short pulse on entering sleep. RDY falls with
+PD.
 
 Open items
 ~~~~~~~~~~
@@ -751,12 +758,15 @@ These items stand in ``signoff/pending`` at this revision.
    * - Weighting cell phase turn at a crossing
      - At ff, 1.98 V, 85 C with high R and C one cell turns 2.01 deg across gain codes 3 to 15 against the 2 deg
        row, because the units shared between SUM_P and SUM_N move the load's pole with the code.
-   * - Logic flow
-     - The routed logic's timing at a 3.33 ns clock is not yet signed off. A run of the flow misses setup at the
-       slow corner (``doc/failures/logic_flow_slow_corner.rst``), so the release of EN at 300 MHz and the slow
-       corner rests on the transistor runs of the unrouted kit cells alone.
+   * - Third harmonic at the sum
+     - With the ring driving the array, the sum carries -28.2 dBc of 3rd harmonic at every corner against the
+       architecture's -30 dBc budget. The phase rows hold (1.23 to 1.81 deg rms).
+   * - CPU time of the benches
+     - ``rot`` takes 1623 to 1900 s of one thread against the architecture's 12 min, and ``wake``, ``fmax``,
+       ``power``, ``lstart``, ``lamp``, ``pd``, ``jitter`` and the model's samples are over their budgets too
+       (CI run of commit 8cfd3df). This has no effect on the circuit.
    * - CI time
-     - The whole sign-off takes about 49 min on 8 cores (2914 s in the CI run of commit b1af72b) against a 30 min
+     - The whole sign-off takes about 64 min on 8 cores (3817 s in the CI run of commit 8cfd3df) against a 30 min
        aim. This has no effect on the circuit.
 
 Plots

@@ -19,6 +19,15 @@ def test_corner_cells_take_the_worst_temperature():
     assert datasheet.cells(row, found) == ["81.9", "56.2", "not run"]
 
 
+def test_statistic_cells_give_both_ends_at_each_corner():
+    row = {"name": "rms_phase_error_mismatch", "figure": "model.mc_rms_err_deg", "max": 3, "samples": 8,
+           "statistic": "3sigma"}
+    found = [("tt, 3sigma of 8 samples", 1.18), ("tt, 3sigma of 8 samples", 1.67),
+             ("ff_hot, 3sigma of 8 samples", 1.27), ("ff_hot, 3sigma of 8 samples", 1.55)]
+    assert datasheet.cells(row, found) == ["1.18 to 1.67 (3sigma of 8 samples)", "not run",
+                                           "1.27 to 1.55 (3sigma of 8 samples)"]
+
+
 def test_garbled_values_fail(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nrms_phase_error,tt,one,deg,schematic\n")

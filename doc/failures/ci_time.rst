@@ -65,3 +65,10 @@ The CI that ran when commit 764fce5 was submitted, on the machine that lands the
 about 1.3 to 1.7 times slower than the runs here. A time-out is the sign-off's guard against a run that hangs and
 judges nothing of the circuit, so ``fmax`` now has 60 min like ``rot``, which leaves it about three times its length
 here. Its CPU budget, 2 min in the architecture, stays unmet and stands in ``bench_cpu_budgets``.
+
+The CI of commit 8cfd3df, which launches EN from the rising edge and adds the limiter's enable latch (14 transistors)
+and gives ``fmax`` its 60 min, took 3817 s on a clean clone with nothing else running, and ended SIGNOFF PASS on
+both configurations. Its 32-code benches took 1623 to 1900 s against 1313 to 1532 s in the CI of 7028148, ``fmax``
+1061 to 1269 s and ``wake`` 546 to 682 s. Why ``rot`` grew by about a fifth has not been looked into; only the logic's
+EN path and the latch changed in the circuit. With 1900 s here and a landing machine that ran ``rot`` 1.66 times
+slower, 60 min would leave too little, so ``rot`` now has 90 min.

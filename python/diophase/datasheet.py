@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -86,8 +87,16 @@ def limit_text(row):
 def cells(row, found):
     """The worst value at each corner, or the statistic over the samples where the row has samples."""
     if "samples" in row and row.get("statistic"):
-        spread = ", ".join(f"{value:.4g}" for _, value in found)
-        return [f"{found[0][0]}: {spread}", "", ""]
+        # the statistic's two ends at each corner, as the sign-off writes them ("tt, 3sigma of 8 samples")
+        result = []
+        for corner in CORNERS:
+            ends = [(where, value) for where, value in found if where.split(",")[0].split()[0] == corner]
+            if ends:
+                what = ends[0][0].split(",", 1)[1].strip() if "," in ends[0][0] else "statistic"
+                result.append(" to ".join(f"{value:.4g}" for _, value in ends) + f" ({what})")
+            else:
+                result.append("not a corner of the row" if corner not in row.get("corners", CORNERS) else "not run")
+        return result
     result = []
     for corner in CORNERS:
         values = [value for where, value in found if where.split()[0] == corner]
@@ -116,7 +125,13 @@ def table(configs, runs, run_name):
             found = values.get(row["name"], [])
             bench = row["figure"].split(".")[0]
             kind = "stretch" if row.get("stretch") else "binding"
-            verdict = status.get(row["name"], "not judged")
+            verdict = status.get(row["name"])
+            if verdict is None and row.get("stretch") and found:
+                # a stretch row gates nothing, so the report holds no item for it: say how its values stand
+                inside = all(row.get("min", -math.inf) <= value <= row.get("max", math.inf) for _, value in found)
+                verdict = "stretch, met" if inside else "stretch, missed"
+            elif verdict is None:
+                verdict = "not judged"
             entries = cells(row, found) if found else ["not measured"] * 3
             lines += [f"   * - ``{row['name']}`` ({kind})", f"     - {limit_text(row)}",
                       f"     - {row.get('unit', '')}", *[f"     - {entry}" for entry in entries],

@@ -59,83 +59,89 @@ successive falling-edge samples that agree. A high phase in progress can be cut 
 ## Results
 
 The weighting array is drawn and simulated from its extraction (capacitance only). Every other block is on its
-schematic, and the logic runs as the kit's cell transistors. No figure comes from the model, which is not built
-yet. Corners are the specification's: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C) and ff_hot (1.98 V,
-85 C, low R and C). Every figure below comes from one run, the `signoff run` of `.ci/run` on a clean clone of commit
-b1af72b with an empty HOME, on the quiet 8-core machine, one ngspice thread a run (2026-12-23). It ended SIGNOFF OPEN
-on `diophase.toml` (17 of 24 items passed, every failure under a pending row) and SIGNOFF PASS on `dp_warray.toml`,
-with exit 0 after 2914 s.
+schematic, and the logic runs as the kit's cell transistors in every whole-circuit bench. The model rows come from
+the Verilog-A model, whose parameters come from transistor block runs at the same corner; the flow rows from the
+logic routed by OpenROAD with its own extraction. Corners are the specification's: tt (1.8 V, 27 C), ss_cold (1.62 V,
+-20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Every figure below comes from one run, the `signoff run`
+of `.ci/run` on a clean clone of commit 8cfd3df with an empty HOME, on the quiet 8-core machine, one ngspice thread a
+run (2026-12-23). It ended SIGNOFF PASS on `diophase.toml` (24 of 24 rows, its three planted faults caught) and on
+`dp_warray.toml` (its planted fault caught by LVS), with exit 0 after 3817 s. The datasheet's table of characteristics (`doc/characteristics.rst`) is
+generated from the same run.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | tuning_low (highest of -20 and 85 C) | <= 200 MHz | 81.9 | 56.2 | 123.3 | tune |
 | tuning_high (lowest of -20 and 85 C) | >= 300 MHz | 475.0 | 350.4 | 644.5 | tune |
-| rms_phase_error | <= 3 deg | 1.49 | 1.84 | 1.26 | rot |
-| function_typical, function_corners (largest error) | <= 5.625 deg | 2.50 | 2.94 | 2.12 | rot |
-| duty_cycle (stretch) | 47 to 53 % | 49.8 | 49.3 | 50.4 | rot |
+| rms_phase_error | <= 3 deg | 1.54 | 1.81 | 1.23 | rot |
+| function_typical, function_corners (largest error) | <= 5.625 deg | 2.31 | 2.72 | 2.02 | rot |
+| duty_cycle (stretch) | 47 to 53 % | 49.9 | 49.2 | 50.4 | rot |
+| rms_phase_error_model (model) | <= 3 deg | 1.39 | 1.43 | 1.41 | model |
+| model_agreement (model minus transistors, magnitude) | <= 1 deg | 0.15 | 0.38 | 0.18 | rot |
+| rms_phase_error_mismatch (stretch, model, mean -+ 3 sigma of 8 samples) | <= 3 deg | 1.18 to 1.67 | 1.02 to 1.92 | 1.27 to 1.55 | model |
 | wcell_phase_turn | <= 2 deg | 1.25 | 1.32 | 1.12 | wcell |
-| quadrature_error, mean -+ 3 sigma of 24 samples | -4 to 4 deg | -2.35 to 3.06 | | | quad |
-| wakeup_time at 200 MHz | <= 1000 ns | 377.7 | 384.1 | 369.6 | wake |
-| pd_current | <= 2 uA | | | 0.0545 | pd |
-| active_power at 250 MHz | <= 12 mW | 7.31 | | | power |
-| limiter_startup | <= 100 ns | 30.8 | 40.3 | 23.0 | lstart |
-| limiter_loop_margin | >= 45 deg | 70.9 | 69.1 | 76.0 | lloop |
-| limiter_am_pm (own row, +-4 % of the sum's amplitude) | <= 0.27 deg | 0.097 | 0.226 | 0.003 | lamp |
+| quadrature_error, mean -+ 3 sigma of 24 samples | -4 to 4 deg | -2.28 to 2.92 | | | quad |
+| wakeup_time at 200 MHz | <= 1000 ns | 382.7 | 389.1 | 374.6 | wake |
+| pd_current | <= 2 uA | | | 0.0563 | pd |
+| active_power at 250 MHz | <= 12 mW | 7.32 | | | power |
+| limiter_startup | <= 100 ns | 30.9 | 40.7 | 23.1 | lstart |
+| limiter_loop_margin | >= 45 deg | 70.6 | 69.1 | 75.9 | lloop |
+| limiter_am_pm (own row, +-4 % of the sum's amplitude) | <= 0.27 deg | 0.102 | 0.221 | 0.016 | lamp |
 | code_change_cycles_lost (own row, 300 MHz) | 0 | 0 | 0 | 0 | fmax |
 | top_frequency_pulses | 0 | 0 | 0 | 0 | fmax |
-| top_frequency_first_pulse | >= 0.9 | 0.999 | 1.003 | 0.998 | fmax |
-| top_frequency_hold (I-tap cycles, release to RDY) | >= 64 | 80 | 80 | 76 | fmax |
+| top_frequency_first_pulse | >= 0.9 | 1.005 | 0.995 | 0.999 | fmax |
+| top_frequency_hold (I-tap cycles, release to RDY) | >= 64 | 81 | 82 | 77 | fmax |
 | period_jitter (stretch, an estimate from .noise at 200 MHz) | <= 3 ps | 2.59 | 2.41 | **3.24** | jitter |
+| logic_bench, logic_reset (RTL and mapped netlist) | 0 | 0, 0 | | | logic |
+| flow_violations, flow_setup_slack, flow_hold_slack (slow and fast Liberty corners) | 0, >= 0, >= 0 | 0, 0.201 ns, 0.136 ns | | | flow |
 
 Figures printed beside the rows, from the same run:
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| 3rd harmonic at the sum (budget <= -30 dBc) | -37.5 dBc | -35.7 dBc | -39.3 dBc | wcell |
+| 3rd harmonic at the sum, I cell driven by a sine (budget <= -30 dBc) | -37.5 dBc | -35.7 dBc | -39.3 dBc | wcell |
+| 3rd harmonic at the sum, I cell at 15 driven by the ring (budget <= -30 dBc) | **-28.2 dBc** | **-28.2 dBc** | **-28.2 dBc** | model |
 | largest gain error against m/15 | 1.21 % | 1.03 % | 1.29 % | wcell |
 | array tail Vds margin over 0.25 V | 83 mV | 58 mV | 113 mV | wcell |
 | ring tail Vds at 200 uA, -20 C (budget >= 0.25 V) | 0.33 V | **0.16 V** | 0.54 V | tune |
-| ring start after release | 1.16 ns | 1.82 ns | 0.81 ns | wake |
-| bias line VBN_W settled after release | 70.8 ns | 78.4 ns | 62.6 ns | wake |
-| sums' common-mode step at a code change | 2.8 mV | 7.3 mV | 1.4 mV | fmax |
-| phase settled within 1 deg after a code change, slowest change | 37.0 ns | not told (edges scatter) | 32.9 ns | fmax |
+| ring start after release | 1.18 ns | 1.82 ns | 0.81 ns | wake |
+| bias line VBN_W settled after release | 70.8 ns | 78.4 ns | 62.7 ns | wake |
+| sums' common-mode step at a code change | 2.8 mV | 7.5 mV | 1.4 mV | fmax |
+| phase settled within 1 deg after a code change, slowest change | 45.3 ns | 116.6 ns | 39.5 ns | fmax |
 | stage 0's amplitude a side at f_op, code 0 | 276 mV | 379 mV | 204 mV | lamp |
-| ICTL for 250 MHz | 82.3 uA | 122.3 uA | 57.6 uA | rot |
+| ICTL for 250 MHz | 82.4 uA | 122.3 uA | 57.6 uA | rot |
 | I-tap frequency over the 24 quad samples at 82.35 uA | 239.7 to 264.9 MHz, sigma 2.6 % | | | quad |
 
-At ss_cold the per-change table of `fmax` gives settling times of 13.0 to 93.2 ns where it can tell them; after
-two of the 90 and 180 deg changes the edges scatter by up to 1.19 deg about a steady phase, so settling within 1
-deg is not told there. A 180 deg change may come out as one period of 1.5 or of 0.5 I-tap periods: at ss_cold the
-change from code 4 to 20 gave one full-swing rise more than a later edge would (the table's -1), the other corners
-and the change back gave the longer period.
+The phase error against code at the three corners is plotted in `doc/plots/rot_error_corners.png`, and the wake-up
+at tt in `doc/plots/wake_tt.png`, both made by `make plots` from this run.
 
-The CI run of commit 645a6be, whose circuits and benches differ from this one's only in how the command benches write
-IREF's value (the number 2e-05 rather than the parameter's name, the same 20 uA), gave 1.54, 1.80 and 1.26 deg rms
-and 2.57, 2.72 and 2.12 deg worst, and ss_cold settling times up to 23 ns apart from these; ff_hot came out the
-same to every printed digit. A change that should not move the circuit thus moved the 32-code figures by up to
-0.05 deg rms and 0.2 deg worst, and the ss_cold settling times by about 25 %: read them with that spread.
+Earlier CI runs show how far a figure moves when nothing in the circuit should move it: the CI run of commit 645a6be,
+whose circuits and benches differ from those of b1af72b only in how the command benches write IREF's value, moved the
+32-code figures by up to 0.05 deg rms and 0.2 deg worst and the ss_cold settling times by about 25 %. Between the CI
+of 7028148 and this one, whose circuits differ only in EN's launch and the limiter's enable latch (and whose ring
+search measures ten cycles instead of twenty), the rms figures
+moved from 1.498, 1.863 and 1.240 deg to 1.543, 1.809 and 1.229 deg. Read the figures with that spread.
 
 The phase rows at ss_cold, which the first cut missed (3.93 deg rms, 8.36 deg worst), are met after two repairs:
 the dump split across both sums, so a code change no longer moves the sums' common mode, and a limiter whose delay
-no longer follows its input's amplitude. The per-code error at tt from one `make rot CORNER=tt` of commit 7a678a6
-is plotted in `doc/plots/rot_error_tt.png` (1.48 deg rms; this revision's reference mirror for IREF moved it to
-1.54 deg, see `doc/failures/bench_iref_mirror.rst`).
-
-Five fixed-seed mismatch samples of the 32-code transient at tt (`make rot-mismatch`, `doc/mismatch.rst`) gave
-1.47 to 1.76 deg rms and 2.41 to 3.40 deg worst, and duty cycles of 48.4 to 52.9 %.
+no longer follows its input's amplitude. Five fixed-seed mismatch samples of the 32-code transient at tt
+(`make rot-mismatch`, `doc/mismatch.rst`, circuits of commit 7a678a6) gave 1.47 to 1.76 deg rms and 2.41 to 3.40 deg
+worst, and duty cycles of 48.4 to 52.9 %. The datasheet compares them with the model's samples.
 
 The weighting cell's phase turn grew from about 0.4 to about 1.2 deg with the split dump, because every unit now
 sits on the sums and the units shared between the two sums load them more at low codes. At the crossing with high R
-and C it reaches 2.01 deg (`doc/crossings.rst`). The ring tail headroom at ss_cold misses the architecture's
-budget but not its row. The CI took 49 min against the architecture's 30 min (`doc/failures/ci_time.rst`). These
-stand in `signoff/pending` with the other open items.
+and C it reaches 2.01 deg (`doc/crossings.rst`). The ring tail headroom at ss_cold and the sum's third harmonic with
+the ring's drive miss the architecture's budgets but not a row. The CI took 64 min against the architecture's
+30 min, and several benches are over their CPU budgets (`doc/failures/ci_time.rst`). These stand in
+`signoff/pending` with the other open items.
 
 ## Verification
 
 `signoff` is a tool the project needs. It runs the benches of `signoff/diophase.toml` at every corner and holds each
 figure to the specification's locked limits, and `signoff/dp_warray.toml` checks the drawn array (DRC, LVS, its
-extraction and one row of its own). Only a last line of SIGNOFF PASS is signed off. Until every row is met the
-verdict on `diophase.toml` is SIGNOFF OPEN, and what is not met stands in `signoff/pending`.
+extraction and one row of its own). Only a last line of SIGNOFF PASS is signed off. A row that is not met leaves the
+verdict SIGNOFF OPEN, with the row in `signoff/pending`. That list also holds what the sign-off does not judge but
+the project has not met: the architecture's budgets (CPU time, CI time, headroom, the sum's third harmonic), the
+stretch row missed and a row missed at a crossing outside the specification's corners.
 
 The benches are in `benches/`: plain ngspice decks where no search is needed, and Tcl command benches
 (`benches/lib/bench.tcl`) where the control current is first searched for the wanted frequency on the analog chain
