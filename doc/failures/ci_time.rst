@@ -69,6 +69,11 @@ here. Its CPU budget, 2 min in the architecture, stays unmet and stands in ``ben
 The CI of commit 8cfd3df, which launches EN from the rising edge and adds the limiter's enable latch (14 transistors)
 and gives ``fmax`` its 60 min, took 3817 s on a clean clone with nothing else running, and ended SIGNOFF PASS on
 both configurations. Its 32-code benches took 1623 to 1900 s against 1313 to 1532 s in the CI of 7028148, ``fmax``
-1061 to 1269 s and ``wake`` 546 to 682 s. Why ``rot`` grew by about a fifth has not been looked into; only the logic's
-EN path and the latch changed in the circuit. With 1900 s here and a landing machine that ran ``rot`` 1.66 times
+1061 to 1269 s and ``wake`` 546 to 682 s. With 1900 s here and a landing machine that ran ``rot`` 1.66 times
 slower, 60 min would leave too little, so ``rot`` now has 90 min.
+
+The CI of commit 14c91d2, which changes only documents, the datasheet's table generator and ``rot``'s time-out, took
+3827 s on a clean clone with nothing else running, ended SIGNOFF PASS on both configurations, and printed every
+figure of the CI of 8cfd3df to the last digit. Its 32-code benches took 1482 to 1695 s and ``fmax`` 1119 to 1381 s,
+so the same benches on the same machine vary by about a tenth between runs, and part of the rise since 7028148 is that
+spread. The rest has not been looked into.
