@@ -41,7 +41,8 @@ module dp_ctrl_tb;
     int model_i, model_q;
 
     dp_ctrl dut (.CLK(CLK), .PD(PD), .PH(PH), .EN(EN), .RDY(RDY), .SI(SI), .MI(MI), .SQ(SQ), .MQ(MQ));
-    dp_ctrl_model model (.CLK(CLK), .PD(PD), .PH(PH), .en(model_en), .ready(model_ready), .weight_i(model_i), .weight_q(model_q));
+    dp_ctrl_model model (.CLK(CLK), .PD(PD), .PH(PH), .en(model_en), .ready(model_ready), .weight_i(model_i),
+                         .weight_q(model_q));
 
     function automatic int dut_i();
         return signed_weight(SI, MI);
@@ -209,7 +210,8 @@ module dp_ctrl_tb;
     // a whole wake-up, with EN and RDY on the reference's rising edge
     task automatic wait_ready(input int which);
         int waited = 0;
-        while (!(EN === 1'b1 && model_en === 1'b1 && RDY === 1'b1 && model_ready === 1'b1) && waited < READY_LIMIT) begin
+        while (!(EN === 1'b1 && model_en === 1'b1 && RDY === 1'b1 && model_ready === 1'b1)
+               && waited < READY_LIMIT) begin
             @(posedge CLK);
             waited++;
         end
