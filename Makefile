@@ -39,7 +39,8 @@ test: pytest signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# the drawn weighting array, and its picture from the GDS
+# the drawn weighting array, its picture from the GDS, and the netlist that the benches simulate: Magic's
+# extraction with each device's parallel fingers merged (scripts/merge_fingers.tcl)
 .PHONY: layout
 layout:
 	rm -f build/layout/dp_warray.gds
@@ -47,6 +48,13 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/dp_warray.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -s build/layout/dp_warray.gds
+	rm -f build/extracted/dp_warray.spice build/layout/dp_warray_merged.spice
+	@# A layout that does not match its schematic gets no netlist, and signoff's lvs and pex checks fail on it;
+	@# the build goes on so that the planted layout fault is judged by them.
+	signoff extract -D pex= signoff/dp_warray.toml dp_warray > build/layout/extract.log || \
+		{ cat build/layout/extract.log; echo "layout: no extracted netlist, the layout does not match its schematic"; }
+	if [ -f build/extracted/dp_warray.spice ]; then \
+		tclsh scripts/merge_fingers.tcl build/extracted/dp_warray.spice build/layout/dp_warray_merged.spice; fi
 	$(PYTHON_EXE) -c "import klayout.lay as lay; view = lay.LayoutView(); \
 		view.load_layout('build/layout/dp_warray.gds'); \
 		view.load_layer_props('$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp'); \

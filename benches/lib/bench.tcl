@@ -151,18 +151,23 @@ proc bench::python {args} {
 # the analog chain without the logic at code 0, output gated off
 # Ten cycles after 200 ns fit the run down to 79 MHz, and a search's first guess at ss_cold can go below the
 # 150 MHz that twenty needed once mismatch is added.
+# The array's gate lines sit at code 0's levels, which the decoders hold at the rails: the I cell's positive units
+# on and its dump off, the Q cell's dump on. Without the decoders' 248 transistors the run takes half the time; at
+# tt and 80 uA the ring ran at 243.973 MHz against 243.972 MHz with them (doc/failures/ci_time.rst).
 proc bench::ring_deck {ictl} {
     set lines [list [header "ring frequency at ICTL = $ictl"]]
     lappend lines [current_source ictl ICTL $ictl] [current_source iref IREF [param iref]]
     lappend lines [logic_input PD 1 {5e-9 0}]
-    lappend lines "xcore VDD VSS ICTL IREF PD VSS VSS VDD VDD VDD VDD VSS VSS VSS VSS VSS CLK_INT OUT dp_core"
+    set gi "VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD"
+    set gq "VDD VDD VDD VDD VSS VSS VSS VSS VSS VSS VSS VSS"
+    lappend lines "xchain VDD VSS ICTL IREF PD VSS $gi $gq P0 N0 P1 N1 P2 N2 P3 N3 SUM_P SUM_N VBN_W VB_IN CLK_INT OUT dp_chain"
     lappend lines [tree_load]
-    lappend lines ".save v(xcore.P0) v(xcore.N0)"
-    lappend lines ".control" [tran 340e-9] "let i_tap = v(xcore.P0) - v(xcore.N0)" \
+    lappend lines ".save v(P0) v(N0)"
+    lappend lines ".control" [tran 340e-9] "let i_tap = v(P0) - v(N0)" \
         "meas tran span trig i_tap val=0 td=200n rise=1 targ i_tap val=0 td=200n rise=11" \
         "let frequency = 10 / span" {echo "frequency_hz = $&frequency"} \
-        "meas tran p0_max max v(xcore.P0) from=200n to=340n" "meas tran p0_min min v(xcore.P0) from=200n to=340n" \
-        "meas tran p0_avg avg v(xcore.P0) from=200n to=340n" "let tap_amp = (p0_max - p0_min) / 2" \
+        "meas tran p0_max max v(P0) from=200n to=340n" "meas tran p0_min min v(P0) from=200n to=340n" \
+        "meas tran p0_avg avg v(P0) from=200n to=340n" "let tap_amp = (p0_max - p0_min) / 2" \
         {echo "tap_amp_v = $&tap_amp"} {echo "tap_cm_v = $&p0_avg"} ".endc"
     return [join $lines \n]
 }

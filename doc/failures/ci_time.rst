@@ -33,10 +33,28 @@ Attempts
    bypass (``.option bypass=1``) saved about 14 % on the whole circuit but moved the I-tap phase by 0.6 deg; a
    200 ps largest step cut the time points by 12 % without a shorter run time in that trial.
 
-Not tried: a project extraction of the array with its fingers merged (``extracted`` in the cell's entry), which would
-take about 240 transistors out of every iteration (about 12 %), and a logic with fewer flops. Neither brings the
-32-code transient near the 12 min budget or the CI near 30 min, so the budget stands in ``signoff/pending``
-(``ci_wall_time``, ``rot_cpu_time``) with the figure of the last CI run.
+4. Fewer devices in every run that holds the array or searches the control current. The benches now simulate the
+   drawn array from Magic's extraction with each device's parallel fingers merged into one kit instance with m = N
+   (``scripts/merge_fingers.tcl``, the ``extracted`` key of the array's entry): 76 transistors instead of 318 fingers
+   and 18 shorted dummies. The search's ring run leaves out the two decoders (248 transistors) and holds the array's
+   gate lines at the rails at code 0's levels, as the decoders do. The comparisons below ran by hand, one ngspice
+   thread each, on copies of decks from the CI run of commit 8cfd3df in which only the netlist changed.
+
+   - One ``quad`` sample at tt with nominal devices, 20 ps step and trtol = 1: the same I-tap frequency, phases and
+     quadrature error to six digits on both netlists (249.998 MHz, 0.465984 deg), in 77.7 s against 122.7 s. At the
+     benches' 100 ps step the two give 0.546 and 0.481 deg, which is the coarser step's own scatter about the fine
+     run. The operating points agree within 10 uV at every node.
+   - The model's block run at ss_cold: 46.9 s against 81.8 s. A ring run of the search: 23.4 s against 28.5 s.
+   - The ring run without the decoders at tt and 80 uA: 243.973 MHz against 243.972 MHz, the tap amplitude within
+     0.02 mV and its common mode within 0.6 mV, in 11.8 s against 24.7 s.
+
+   The merge keeps each finger's width. One device of width N w with nf = N gave 1.2 % less drain current than two
+   fingers at ss, because the kit scales the corner shift of Vth by a factor of w, while m = N with mult = N matched
+   the fingers exactly at tt and ss.
+
+Not tried: a logic with fewer flops. Of the 1982 transistors that a whole-circuit run now evaluates, 1551 (78 %) are
+the logic's kit cells (431 analog, 248 of them in the decoders), so the 32-code transient stays near 20 min of one thread and the CI well above 30 min, and the
+budget stands in ``signoff/pending`` (``ci_wall_time``, ``rot_cpu_time``) with the figure of the last CI run.
 
 Result
 ------

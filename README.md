@@ -22,8 +22,9 @@ frames, and a wake-up sequencer releases the output after the ring has run 64 cy
 ```
 
 The blocks are hand-written SPICE in `circuits/`, one a file, with `dp_top` in `circuits/dp_top.spice` wiring
-them. That file also holds `dp_core`, the analog chain with its inter-block wire loads, which the benches without
-the logic use. The control logic is SystemVerilog in `rtl/dp_ctrl.sv`. `make` maps it with Yosys onto
+them. That file also holds `dp_core`, the analog chain with its decoders and inter-block wire loads, which the
+benches without the logic use, and `dp_chain`, the same without the decoders, on which the control-current search
+runs the ring with the array's gate lines at code 0's levels. The control logic is SystemVerilog in `rtl/dp_ctrl.sv`. `make` maps it with Yosys onto
 sky130_fd_sc_hd and writes a SPICE subcircuit of the kit's cells to `build/dp_ctrl.spice`
 (`scripts/ctrl_spice.tcl`), so every whole-circuit bench simulates the logic as transistors.
 
@@ -36,8 +37,11 @@ inverter biased from a replica of itself slices the stage's output at its own th
 The weighting array is drawn in Magic (`layout/dp_warray.tcl`, `make layout`) from the kit's device generators:
 the four input pairs in one common-centroid row, each node's steering units over two mirrored rows with dummies at
 the ends, the dividers in two matched columns, and R_L and C_L mirrored about the axis. The GDS goes to `build/`.
-Every bench that includes the array simulates its extracted netlist (capacitance only), and
-`signoff/dp_warray.toml` signs the drawn block off on its own (DRC, LVS and one row).
+Every bench that includes the array simulates its extracted netlist (capacitance only). `make layout` takes Magic's
+extraction through `signoff extract` and merges each device's parallel fingers into one kit instance with m = N
+(`scripts/merge_fingers.tcl`), so ngspice evaluates 76 transistors instead of 318 fingers. A fine-step run gave the
+same figures on both netlists (`doc/failures/ci_time.rst`), and signoff checks that the merged netlist matches the
+schematic. `signoff/dp_warray.toml` signs the drawn block off on its own (DRC, LVS and one row).
 
 ![layout of the weighting array](doc/plots/dp_warray_layout.png)
 
