@@ -165,7 +165,7 @@ Operating conditions
 Both current pins are one NMOS Vgs above VSS, behind a low-voltage cascode, so that a host current source on a
 1.62 V supply keeps at least 0.3 V of compliance. The design rule is that each pin stays at or below 1.3 V at its
 largest current. At ICTL = 200 uA the pin measured 0.67 to 0.75 V over the three corners at -20 and 85 C (``tune``,
-CI run of commit 8cfd3df, bias and ring on their schematics with the extracted array as load). The IREF pin voltage
+CI run of commit d31df0c, bias and ring on their schematics with the extracted array as load). The IREF pin voltage
 is not printed by any bench.
 
 Every bench feeds ICTL and IREF from a PMOS mirror output on its own copy of VDD with 1 pF at the pin, and drives
@@ -212,7 +212,7 @@ and ff_hot, the netlists it was simulated on and its status. It is generated fro
 .. include:: characteristics.rst
 
 The figures below are printed by the benches beside their rows and hold no limit of their own. They come from the
-CI run of commit 8cfd3df (2026-12-23), the run of the table above. The weighting array is its extracted layout
+CI run of commit d31df0c (2026-12-24), the run of the table above. The weighting array is its extracted layout
 (capacitance only) in every line, the other blocks are on their schematics, and the logic runs as the kit's cell
 transistors wherever the bench includes it.
 
@@ -231,70 +231,74 @@ transistors wherever the bench includes it.
      - -35.7 dBc
      - -39.3 dBc
      - ``wcell``, I cell driven by a sine shaped like stage 0, extracted array
-     - CI of 8cfd3df
+     - CI of d31df0c
    * - 3rd harmonic at the sum, I cell at 15 driven by the ring (budget -30 dBc)
      - -28.2 dBc
-     - -28.2 dBc
-     - -28.2 dBc
+     - -28.3 dBc
+     - -28.3 dBc
      - ``model`` block run, extracted array, schematic bias, ring, decoders and limiter
-     - CI of 8cfd3df
+     - CI of d31df0c
    * - ICTL for 250 MHz
      - 82.4 uA
      - 122.3 uA
      - 57.6 uA
      - ``rot`` search, analog chain without the logic
-     - CI of 8cfd3df
+     - CI of d31df0c
    * - Stage 0 amplitude a side at 250 MHz, code 0
      - 276 mV
      - 379 mV
      - 204 mV
      - ``lamp`` search, analog chain without the logic
-     - CI of 8cfd3df
+     - CI of d31df0c
    * - VBN_W settled within 1 % after PD release
      - 70.8 ns
      - 78.4 ns
      - 62.7 ns
      - ``wake`` at 200 MHz, whole circuit
-     - CI of 8cfd3df
+     - CI of d31df0c
    * - Sums' common-mode step at a code change, largest
      - 2.8 mV
-     - 7.5 mV
+     - 7.1 mV
      - 1.4 mV
      - ``fmax`` at 300 MHz, whole circuit
-     - CI of 8cfd3df
+     - CI of d31df0c
    * - Phase settled within 1 deg after a code change, slowest change
-     - 45.3 ns
-     - 116.6 ns
-     - 39.5 ns
+     - 38.5 ns
+     - not told
+     - not told
      - ``fmax`` at 300 MHz, whole circuit
-     - CI of 8cfd3df
+     - CI of d31df0c
    * - Limiter delay, sum's rising crossing to OUT's rising edge
      - 45.9 deg
      - 57.6 deg
      - 37.7 deg
      - ``lamp``, schematic limiter behind the extracted array
-     - CI of 8cfd3df
+     - CI of d31df0c
    * - Model parameter, Q tap lag beyond 90 deg
      - 0.69 deg
      - 0.86 deg
      - 0.58 deg
      - ``model`` block run
-     - CI of 8cfd3df
+     - CI of d31df0c
    * - Model parameter, limiter delay at full scale
-     - 46.5 deg
-     - 58.4 deg
-     - 38.4 deg
+     - 46.6 deg
+     - 58.6 deg
+     - 38.3 deg
      - ``model`` block run
-     - CI of 8cfd3df
+     - CI of d31df0c
 
 The ``wcell`` bench drives its cell with a sine, so its 3rd harmonic leaves out the harmonics of the ring's own
-taps. The model's block run drives the array from the ring and reads -28.2 dBc at every corner (-27.8 to -29.0 dBc
-over the mismatch samples), above the architecture's -30 dBc budget for the harmonic line. The 32-code rows include
+taps. The model's block run drives the array from the ring and reads -28.2 to -28.3 dBc at the three corners (-27.9 to
+-29.0 dBc over the mismatch samples), above the architecture's -30 dBc budget for the harmonic line. The 32-code rows include
 the effect of both.
 
-At 300 MHz the code-change bench gives settling times of 18.5 to 45.3 ns at tt, 36.3 to 116.6 ns at ss_cold and 12.8
-to 39.5 ns at ff_hot. The slowest is the 180 deg change back from code 20 to 4 at every corner. After a change the
-edges scatter by up to 0.97 deg about the steady phase.
+At 300 MHz the code-change bench gives settling times of 15.4 to 38.5 ns at tt. At ss_cold the five changes whose
+settling could be told took 26.3 to 113.2 ns, the slowest being the 180 deg change back from code 20 to 4. After
+the changes from 4 to 12 and from 4 to 20 the edges scatter by up to 1.02 deg about a steady phase, so settling
+within 1 deg cannot be told there. At ff_hot five changes settled in 16.1 to 37.8 ns, and after the changes from 0
+to 4 and from 20 to 4 the phase still drifted by 0.31 and 0.34 deg over the last half of the hold. In the CI run of
+commit 8cfd3df, on the array netlist with its fingers unmerged, every change settled (slowest 116.6 ns at ss_cold),
+so the misses point to the transient's step control rather than to the circuit.
 
 Phase-domain model
 ------------------
@@ -325,10 +329,12 @@ Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every figure in this table is at tt with the extracted array. The model figures come from the ``model`` bench in
-the CI run of commit 8cfd3df. The transistor figures come from the 32-code transient of the whole circuit with the
+the CI run of commit d31df0c. The transistor figures come from the 32-code transient of the whole circuit with the
 logic: the nominal one from ``rot`` in the same run, and seeds 1 to 5 from the mismatch study in
-``doc/mismatch.rst``, whose circuits are those of commit 7a678a6. The logic and EN's launch have changed since; the
-nominal transient reads 1.539 deg in the study and 1.543 deg in this run. The model's seeds are the study's seeds.
+``doc/mismatch.rst``, whose circuits are those of commit 7a678a6 with the array's fingers unmerged. The logic and
+EN's launch have changed since; the nominal transient reads 1.539 deg in the study and 1.536 deg in this run. The
+model runs the study's seed numbers, but each merged device of the array now draws one mismatch value for all its
+fingers, so at one seed the two sides no longer share the array's draws. Compare their spreads, not single seeds.
 
 .. list-table::
    :header-rows: 1
@@ -336,48 +342,39 @@ nominal transient reads 1.539 deg in the study and 1.543 deg in this run. The mo
    * - Sample
      - Model (deg rms)
      - Transistors (deg rms)
-     - Transistors minus model (deg)
    * - nominal
-     - 1.391
-     - 1.543 (CI of 8cfd3df), 1.539 (mismatch study)
-     - 0.15, 0.15
+     - 1.394
+     - 1.536 (CI of d31df0c), 1.539 (mismatch study)
    * - seed 1
-     - 1.450
+     - 1.479
      - 1.698
-     - 0.25
    * - seed 2
-     - 1.407
+     - 1.416
      - 1.473
-     - 0.07
    * - seed 3
-     - 1.516
+     - 1.476
      - 1.608
-     - 0.09
    * - seed 4
-     - 1.547
+     - 1.665
      - 1.762
-     - 0.22
    * - seed 5
-     - 1.332
+     - 1.356
      - 1.597
-     - 0.27
    * - seed 6
-     - 1.346
+     - 1.340
      - not run
-     -
    * - seed 7
-     - 1.350
+     - 1.360
      - not run
-     -
    * - seed 8
-     - 1.471
+     - 1.447
      - not run
-     -
 
-Over the eight samples at tt the model gives a mean plus three sigma of 1.672 deg (1.921 at ss_cold and 1.548 at
-ff_hot). At the same seed the model reads 0.07 to 0.27 deg lower than the transistors, well within the row's 1 deg.
-At the nominal corners the model reads 0.15 deg lower at tt, 0.38 deg lower at ss_cold (1.430 against 1.809) and
-0.18 deg higher at ff_hot (1.413 against 1.229), all in the CI run of commit 8cfd3df (row ``model_agreement``).
+Over the eight samples at tt the model gives a mean plus three sigma of 1.758 deg (2.037 at ss_cold and 1.523 at
+ff_hot). Its eight samples at tt span 1.340 to 1.665 deg, and the study's five transistor samples 1.473 to 1.762 deg.
+At the nominal corners the model reads 0.14 deg lower than the transistors at tt, 0.43 deg lower at ss_cold (1.430
+against 1.857) and 0.15 deg higher at ff_hot (1.409 against 1.260), all in the CI run of commit d31df0c (row
+``model_agreement``).
 No transistor mismatch sample has been run at ss_cold or ff_hot.
 
 The model's figure depends on the time step of its block run. On a copy of the tt run folder, a 25 ps step instead
@@ -388,7 +385,7 @@ in the Fourier sums. Note that the transistor transient also runs at a 100 ps st
 ``model_agreement`` share it.
 
 With the planted decoder fault (``tests/faults/decoder_bit3_dump_from_bit2.patch``, the bit-3 dump driver fed from
-bit 2) the model read 11.24 deg at tt, against the 3 deg limit of ``rms_phase_error_model``.
+bit 2) the model read 11.24 deg at tt in the CI run of commit d31df0c, against the 3 deg limit of ``rms_phase_error_model``.
 
 Wake-up and power-down
 ----------------------
@@ -433,7 +430,7 @@ which runs at the ring's frequency.
 With PH steady, RDY rises 70.5 cycles after the first rising edge of CLK_INT. The time before CLK_INT starts is set
 by the limiter's start-up from sleep (row ``limiter_startup``).
 
-.. list-table:: Wake-up at 200 MHz (``wake``, whole circuit, CI run of commit 8cfd3df)
+.. list-table:: Wake-up at 200 MHz (``wake``, whole circuit, CI run of commit d31df0c)
    :header-rows: 1
 
    * - Figure
@@ -462,8 +459,8 @@ by the limiter's start-up from sleep (row ``limiter_startup``).
      - 78.4 ns
      - 62.7 ns
 
-At 300 MHz, with PH swapped between 0 and 16 every five cycles through the hold, RDY rose 268.1, 273.4 and 254.3 ns
-after release, after 81, 82 and 77 I-tap cycles, and the first OUT high time was 1.005, 0.995 and 0.999 of the
+At 300 MHz, with PH swapped between 0 and 16 every five cycles through the hold, RDY rose 268.1, 273.4 and 254.2 ns
+after release, after 81, 82 and 77 I-tap cycles, and the first OUT high time was 1.001, 0.995 and 1.000 of the
 median (``fmax``, same run). The wake figures are taken from a circuit that starts in steady sleep. A short sleep
 followed at once by a release has not been simulated.
 
@@ -472,7 +469,7 @@ counter and the weight register (code 0). The limiter's latch keeps EN's fall fr
 clock is low, but PD also stops the limiter and parks that clock low, which ends OUT's high phase. A high phase in
 progress can therefore still be cut short when PD rises. In sleep every tail is off, the decoders hold every group in
 the dump and no DC path is left from VDD to VSS. The supply current asleep was 0.0563 uA at ff_hot, logic included,
-averaged 1.5 to 2 us after PD rose (row ``pd_current``, ``pd``, CI run of commit 8cfd3df). This figure excludes the
+averaged 1.5 to 2 us after PD rose (row ``pd_current``, ``pd``, CI run of commit d31df0c). This figure excludes the
 ICTL and IREF currents, which the pins keep sinking in sleep.
 
 Phase codes
@@ -655,8 +652,8 @@ phase error and an amplitude within 4 %.
      - -3
      - 348.75
 
-The common offset of OUT behind the internal I tap at 250 MHz was 102.6, 119.9 and 88.4 deg at tt, ss_cold and
-ff_hot (``rot``, CI run of commit 8cfd3df), so the absolute delay of OUT moves with the corner while the steps
+The common offset of OUT behind the internal I tap at 250 MHz was 102.6, 119.8 and 88.3 deg at tt, ss_cold and
+ff_hot (``rot``, CI run of commit d31df0c), so the absolute delay of OUT moves with the corner while the steps
 between codes hold.
 
 Integration notes
@@ -703,7 +700,7 @@ with bias and ring on their schematics and the extracted array as load.
 Within the 200 to 300 MHz band the frequency rises about as ICTL to the power 0.75 to 0.8, that is 1.5 MHz per uA
 at ss_cold, 2.3 MHz per uA at tt and 3.4 MHz per uA at ff_hot. With mismatch alone, at a fixed 82.35 uA and tt, the
 I-tap frequency over 24 fixed-seed samples spread from 239.7 to 264.9 MHz, a sigma of 2.6 % (``quad``, CI run of
-commit 8cfd3df, extracted array).
+commit d31df0c, extracted array).
 
 The 32-code phase rows are measured at 250 MHz. At 300 MHz only codes 0 and 4, the wake hold and code changes of
 one step, 90 deg and 180 deg are simulated (``fmax``), and at 200 MHz only the wake-up. No 32-code figure exists at
@@ -714,7 +711,7 @@ Output load
 
 OUT is a tapered inverter driver sized for the lumped tree model of 200 ohm in series with 1 pF. The duty cycle
 over the 32 codes was 49.2 to 50.4 % at the three corners and the active power 7.32 mW at tt and 250 MHz into this
-load (CI run of commit 8cfd3df).
+load (CI run of commit d31df0c).
 
 PH timing
 ~~~~~~~~~
@@ -725,7 +722,7 @@ sampling edge cannot load a mixed code. During wake-up the register takes its fi
 starts and then holds it until two cycles of released output have passed, so PH must stay steady over two
 successive falling edges for the count to start at all. Once RDY is high, no output cycle is lost at a code change
 (row ``code_change_cycles_lost``). A 180 deg change may come out as one period of 1.5 or of 0.5 I-tap periods. In the
-CI run of commit 8cfd3df both 180 deg changes gave the shorter period at ss_cold, and the longer one at tt and
+CI run of commit d31df0c both 180 deg changes gave the shorter period at ss_cold, and the longer one at tt and
 ff_hot.
 
 Power-down
@@ -759,14 +756,14 @@ These items stand in ``signoff/pending`` at this revision.
      - At ff, 1.98 V, 85 C with high R and C one cell turns 2.01 deg across gain codes 3 to 15 against the 2 deg
        row, because the units shared between SUM_P and SUM_N move the load's pole with the code.
    * - Third harmonic at the sum
-     - With the ring driving the array, the sum carries -28.2 dBc of 3rd harmonic at every corner against the
-       architecture's -30 dBc budget. The phase rows hold (1.23 to 1.81 deg rms).
+     - With the ring driving the array, the sum carries -28.2 to -28.3 dBc of 3rd harmonic at the three corners
+       against the architecture's -30 dBc budget. The phase rows hold (1.26 to 1.86 deg rms).
    * - CPU time of the benches
-     - ``rot`` takes 1623 to 1900 s of one thread against the architecture's 12 min, and ``wake``, ``fmax``,
-       ``power``, ``lstart``, ``lamp``, ``pd``, ``jitter`` and the model's samples are over their budgets too
-       (CI run of commit 8cfd3df). This has no effect on the circuit.
+     - ``rot`` takes 1139 to 1271 s of one thread against the architecture's 12 min, and ``wake``, ``fmax``,
+       ``power``, ``pd``, ``lstart`` at ss_cold and one of the model's 24 samples are over their budgets too
+       (CI run of commit d31df0c). This has no effect on the circuit.
    * - CI time
-     - The whole sign-off takes about 64 min on 8 cores (3817 s in the CI run of commit 8cfd3df) against a 30 min
+     - The whole sign-off takes about 36 min on 8 cores (2142 s in the CI run of commit d31df0c) against a 30 min
        aim. This has no effect on the circuit.
 
 Plots
@@ -775,7 +772,7 @@ Plots
 .. figure:: plots/tuning.png
 
    Ring frequency against ICTL at the pin for the three corners at their own temperatures, bias and ring on their
-   schematics with the extracted array as load, made by ``make tuning-curve`` (run of 2026-12-23).
+   schematics with the extracted array as load, made by ``make tuning-curve`` (run of 2026-12-23, on the array netlist before its fingers were merged).
 
 .. figure:: plots/rot_error_corners.png
 

@@ -123,8 +123,9 @@ First review of the plan
        take their step from ngspice's error control.
      - CI wall time printed by ``.ci/run``
      - First cut: one ``rot`` run took about 15 min of one thread at tt, above the 12 min budget. With the
-       extracted array and the rebuilt limiter, CI of commit 645a6be: 1641 s at tt, and the whole CI 2959 s
-       (pending, ``rot_cpu_time`` and ``ci_wall_time``; see R20).
+       extracted array and the rebuilt limiter, CI of commit 645a6be: 1641 s at tt, and the whole CI 2959 s. With
+       the array's fingers merged, CI of commit d31df0c: 1249 s at tt, and the whole CI 2142 s (pending,
+       ``rot_cpu_time`` and ``ci_wall_time``; see R20).
 
 Second review of the plan
 -------------------------
@@ -254,9 +255,10 @@ window in ``quad``), and R21 and R22 from a trial of the split dump on a copy of
      - ``.option klu`` in every transient deck (not in ``.noise`` decks), the 32-code sweep starting near RDY,
        ``quad``'s windows cut to what settling needs, the wake, power and lstart transients cut to what their rows need, ``.ci/run`` prints its slowest runs.
      - CI wall time and the slowest runs printed by ``.ci/run``
-     - Not met. CI of commit 645a6be on a clean clone, quiet 8-core machine: 2959 s (49 min), exit 0; the 32-code
-       transient at ss_cold alone 1801 s, ``fmax`` 1169 to 1378 s starting 21 min in. Three attempts and the
-       bound in ``doc/failures/ci_time.rst``; pending (``ci_wall_time``, ``rot_cpu_time``).
+     - Not met. CI of commit d31df0c on a clean clone, quiet 8-core machine: 2142 s (36 min), exit 0, after the
+       array's fingers were merged and the search left out the decoders (3631 to 3827 s before); the 32-code
+       benches 1139 to 1271 s, ``fmax`` 711 to 808 s starting 1126 s in. Four attempts and the bound in
+       ``doc/failures/ci_time.rst``; pending (``ci_wall_time``, ``rot_cpu_time``).
    * - R21
      - The limiter's delay follows its input's amplitude: about 0.7 deg per % at ss_cold against a budget of
        0.27 deg over +-4 %, so codes with less amplitude come out late (6.64 deg worst in the trial).

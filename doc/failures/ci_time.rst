@@ -95,3 +95,22 @@ The CI of commit 14c91d2, which changes only documents, the datasheet's table ge
 figure of the CI of 8cfd3df to the last digit. Its 32-code benches took 1482 to 1695 s and ``fmax`` 1119 to 1381 s,
 so the same benches on the same machine vary by about a tenth between runs, and part of the rise since 7028148 is that
 spread. The rest has not been looked into.
+
+The CI of commit cbbdee8, which wraps two lines of the logic bench, took 3631 s and printed the figures of the CI of
+8cfd3df.
+
+The CI of commit d31df0c, the fourth attempt, took 2142 s on a clean clone with nothing else running and ended
+SIGNOFF PASS on both configurations. The runs took 12188 s of one thread in all (first to last file of each run
+folder), against 20546 s in the CI of cbbdee8. The 32-code benches took 1139 to 1271 s, the model's 24 mismatch samples 58 to 93 s (142 to 253 s before),
+``wake`` 381 to 487 s and ``quad``'s samples 35 to 47 s. Every run of the specification's rows had left the queue
+1126 s in, and ``fmax`` then took 711 to 808 s, so the main pass ended at 1940 s, the planted faults took 141 s and
+``dp_warray.toml`` about 40 s. Even packed without a gap the 12188 s would take 1523 s on 8 cores, and the faults,
+the array's configuration and the build add about 200 s, so the 30 min budget can only be reached with less CPU, of
+which the logic's kit cells in the whole-circuit runs are the largest share. Splitting ``fmax`` into two benches
+would end the main pass about 250 s sooner, but it was not done: the two halves would each repeat the 380 ns wake-up
+and would still leave the CI above 30 min.
+
+Every figure of the run lies within the spread seen between earlier CI runs of one netlist, except the settling
+times that ``fmax`` prints beside its rows. At ss_cold the edges after two changes scatter by up to 1.02 deg and at
+ff_hot the phase drifted by up to 0.34 deg at the end of two holds, so settling within 1 deg could not be told there,
+where the CI of 8cfd3df had told it for every change.

@@ -67,32 +67,32 @@ schematic, and the logic runs as the kit's cell transistors in every whole-circu
 the Verilog-A model, whose parameters come from transistor block runs at the same corner; the flow rows from the
 logic routed by OpenROAD with its own extraction. Corners are the specification's: tt (1.8 V, 27 C), ss_cold (1.62 V,
 -20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Every figure below comes from one run, the `signoff run`
-of `.ci/run` on a clean clone of commit 8cfd3df with an empty HOME, on the quiet 8-core machine, one ngspice thread a
-run (2026-12-23). It ended SIGNOFF PASS on `diophase.toml` (24 of 24 rows, its three planted faults caught) and on
-`dp_warray.toml` (its planted fault caught by LVS), with exit 0 after 3817 s. The datasheet's table of characteristics (`doc/characteristics.rst`) is
-generated from the same run.
+of `.ci/run` on a clean clone of commit d31df0c with an empty HOME, on the quiet 8-core machine, one ngspice thread a
+run (2026-12-24). It ended SIGNOFF PASS on `diophase.toml` (24 of 24 rows, its three planted faults caught) and on
+`dp_warray.toml` (its planted fault caught by LVS), with exit 0 after 2142 s. The datasheet's table of
+characteristics (`doc/characteristics.rst`) is generated from the same run.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | tuning_low (highest of -20 and 85 C) | <= 200 MHz | 81.9 | 56.2 | 123.3 | tune |
 | tuning_high (lowest of -20 and 85 C) | >= 300 MHz | 475.0 | 350.4 | 644.5 | tune |
-| rms_phase_error | <= 3 deg | 1.54 | 1.81 | 1.23 | rot |
-| function_typical, function_corners (largest error) | <= 5.625 deg | 2.31 | 2.72 | 2.02 | rot |
-| duty_cycle (stretch) | 47 to 53 % | 49.9 | 49.2 | 50.4 | rot |
+| rms_phase_error | <= 3 deg | 1.54 | 1.86 | 1.26 | rot |
+| function_typical, function_corners (largest error) | <= 5.625 deg | 2.46 | 2.82 | 2.16 | rot |
+| duty_cycle (stretch) | 47 to 53 % | 49.8 | 49.2 | 50.4 | rot |
 | rms_phase_error_model (model) | <= 3 deg | 1.39 | 1.43 | 1.41 | model |
-| model_agreement (model minus transistors, magnitude) | <= 1 deg | 0.15 | 0.38 | 0.18 | rot |
-| rms_phase_error_mismatch (stretch, model, mean -+ 3 sigma of 8 samples) | <= 3 deg | 1.18 to 1.67 | 1.02 to 1.92 | 1.27 to 1.55 | model |
+| model_agreement (model minus transistors, magnitude) | <= 1 deg | 0.14 | 0.43 | 0.15 | rot |
+| rms_phase_error_mismatch (stretch, model, mean -+ 3 sigma of 8 samples) | <= 3 deg | 1.13 to 1.76 | 0.96 to 2.04 | 1.31 to 1.52 | model |
 | wcell_phase_turn | <= 2 deg | 1.25 | 1.32 | 1.12 | wcell |
-| quadrature_error, mean -+ 3 sigma of 24 samples | -4 to 4 deg | -2.28 to 2.92 | | | quad |
+| quadrature_error, mean -+ 3 sigma of 24 samples | -4 to 4 deg | -2.25 to 2.79 | | | quad |
 | wakeup_time at 200 MHz | <= 1000 ns | 382.7 | 389.1 | 374.6 | wake |
 | pd_current | <= 2 uA | | | 0.0563 | pd |
 | active_power at 250 MHz | <= 12 mW | 7.32 | | | power |
 | limiter_startup | <= 100 ns | 30.9 | 40.7 | 23.1 | lstart |
 | limiter_loop_margin | >= 45 deg | 70.6 | 69.1 | 75.9 | lloop |
-| limiter_am_pm (own row, +-4 % of the sum's amplitude) | <= 0.27 deg | 0.102 | 0.221 | 0.016 | lamp |
+| limiter_am_pm (own row, +-4 % of the sum's amplitude) | <= 0.27 deg | 0.102 | 0.226 | 0.016 | lamp |
 | code_change_cycles_lost (own row, 300 MHz) | 0 | 0 | 0 | 0 | fmax |
 | top_frequency_pulses | 0 | 0 | 0 | 0 | fmax |
-| top_frequency_first_pulse | >= 0.9 | 1.005 | 0.995 | 0.999 | fmax |
+| top_frequency_first_pulse | >= 0.9 | 1.001 | 0.995 | 1.000 | fmax |
 | top_frequency_hold (I-tap cycles, release to RDY) | >= 64 | 81 | 82 | 77 | fmax |
 | period_jitter (stretch, an estimate from .noise at 200 MHz) | <= 3 ps | 2.59 | 2.41 | **3.24** | jitter |
 | logic_bench, logic_reset (RTL and mapped netlist) | 0 | 0, 0 | | | logic |
@@ -103,17 +103,23 @@ Figures printed beside the rows, from the same run:
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
 | 3rd harmonic at the sum, I cell driven by a sine (budget <= -30 dBc) | -37.5 dBc | -35.7 dBc | -39.3 dBc | wcell |
-| 3rd harmonic at the sum, I cell at 15 driven by the ring (budget <= -30 dBc) | **-28.2 dBc** | **-28.2 dBc** | **-28.2 dBc** | model |
+| 3rd harmonic at the sum, I cell at 15 driven by the ring (budget <= -30 dBc) | **-28.2 dBc** | **-28.3 dBc** | **-28.3 dBc** | model |
 | largest gain error against m/15 | 1.21 % | 1.03 % | 1.29 % | wcell |
 | array tail Vds margin over 0.25 V | 83 mV | 58 mV | 113 mV | wcell |
 | ring tail Vds at 200 uA, -20 C (budget >= 0.25 V) | 0.33 V | **0.16 V** | 0.54 V | tune |
 | ring start after release | 1.18 ns | 1.82 ns | 0.81 ns | wake |
 | bias line VBN_W settled after release | 70.8 ns | 78.4 ns | 62.7 ns | wake |
-| sums' common-mode step at a code change | 2.8 mV | 7.5 mV | 1.4 mV | fmax |
-| phase settled within 1 deg after a code change, slowest change | 45.3 ns | 116.6 ns | 39.5 ns | fmax |
+| sums' common-mode step at a code change | 2.8 mV | 7.1 mV | 1.4 mV | fmax |
+| phase settled within 1 deg after a code change, slowest change | 38.5 ns | not told (113.2 ns for 20 to 4) | not told (37.8 ns for 4 to 20) | fmax |
 | stage 0's amplitude a side at f_op, code 0 | 276 mV | 379 mV | 204 mV | lamp |
 | ICTL for 250 MHz | 82.4 uA | 122.3 uA | 57.6 uA | rot |
 | I-tap frequency over the 24 quad samples at 82.35 uA | 239.7 to 264.9 MHz, sigma 2.6 % | | | quad |
+
+At ss_cold the output edges after the changes from 4 to 12 and from 4 to 20 scatter by up to 1.02 deg about a
+steady phase, and at ff_hot the phase still drifted by 0.31 and 0.34 deg over the last half of the holds after the
+changes from 0 to 4 and from 20 to 4, so `fmax` could not tell settling within 1 deg at those corners. In the CI of
+8cfd3df, on the unmerged array netlist, every change settled (slowest 116.6 ns at ss_cold), which points to the
+transient's step control and not to the circuit.
 
 The phase error against code at the three corners is plotted in `doc/plots/rot_error_corners.png`, and the wake-up
 at tt in `doc/plots/wake_tt.png`, both made by `make plots` from this run.
@@ -121,9 +127,9 @@ at tt in `doc/plots/wake_tt.png`, both made by `make plots` from this run.
 Earlier CI runs show how far a figure moves when nothing in the circuit should move it: the CI run of commit 645a6be,
 whose circuits and benches differ from those of b1af72b only in how the command benches write IREF's value, moved the
 32-code figures by up to 0.05 deg rms and 0.2 deg worst and the ss_cold settling times by about 25 %. Between the CI
-of 7028148 and this one, whose circuits differ only in EN's launch and the limiter's enable latch (and whose ring
-search measures ten cycles instead of twenty), the rms figures
-moved from 1.498, 1.863 and 1.240 deg to 1.543, 1.809 and 1.229 deg. Read the figures with that spread.
+of 8cfd3df and this one, whose netlists differ only in the array's merged fingers and in the search's ring run
+without the decoders, the rms figures moved from 1.543, 1.809 and 1.229 deg to 1.536, 1.857 and 1.260 deg and the
+worst errors from 2.31, 2.72 and 2.02 deg to 2.46, 2.82 and 2.16 deg. Read the figures with that spread.
 
 The phase rows at ss_cold, which the first cut missed (3.93 deg rms, 8.36 deg worst), are met after two repairs:
 the dump split across both sums, so a code change no longer moves the sums' common mode, and a limiter whose delay
@@ -134,9 +140,9 @@ worst, and duty cycles of 48.4 to 52.9 %. The datasheet compares them with the m
 The weighting cell's phase turn grew from about 0.4 to about 1.2 deg with the split dump, because every unit now
 sits on the sums and the units shared between the two sums load them more at low codes. At the crossing with high R
 and C it reaches 2.01 deg (`doc/crossings.rst`). The ring tail headroom at ss_cold and the sum's third harmonic with
-the ring's drive miss the architecture's budgets but not a row. The CI took 64 min against the architecture's
-30 min, and several benches are over their CPU budgets (`doc/failures/ci_time.rst`). These stand in
-`signoff/pending` with the other open items.
+the ring's drive miss the architecture's budgets but not a row. The CI took 36 min against the architecture's
+30 min, and the 32-code transient, the wake-up and the other whole-circuit benches are over their CPU budgets
+(`doc/failures/ci_time.rst`). These stand in `signoff/pending` with the other open items.
 
 ## Verification
 
