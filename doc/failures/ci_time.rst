@@ -114,3 +114,9 @@ Every figure of the run lies within the spread seen between earlier CI runs of o
 times that ``fmax`` prints beside its rows. At ss_cold the edges after two changes scatter by up to 1.02 deg and at
 ff_hot the phase drifted by up to 0.34 deg at the end of two holds, so settling within 1 deg could not be told there,
 where the CI of 8cfd3df had told it for every change.
+
+The CI of commit 3b8b832, which changes only documents and comments, took 1980 s on a clean clone with nothing else
+running, ended SIGNOFF PASS on both configurations and printed every figure of the CI of d31df0c, mismatch samples
+included, to the last digit. Its runs took 11020 s of one thread in all. The 32-code benches took 991 to 1153 s and
+``fmax`` 724 to 797 s from 965 s in, so the main pass ended at 1786 s. Between two runs of the same netlists the
+time thus moves by about 8 %, and the budget stays unmet in both.

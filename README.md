@@ -140,9 +140,10 @@ worst, and duty cycles of 48.4 to 52.9 %. The datasheet compares them with the m
 The weighting cell's phase turn grew from about 0.4 to about 1.2 deg with the split dump, because every unit now
 sits on the sums and the units shared between the two sums load them more at low codes. At the crossing with high R
 and C it reaches 2.01 deg (`doc/crossings.rst`). The ring tail headroom at ss_cold and the sum's third harmonic with
-the ring's drive miss the architecture's budgets but not a row. The CI took 36 min against the architecture's
-30 min, and the 32-code transient, the wake-up and the other whole-circuit benches are over their CPU budgets
-(`doc/failures/ci_time.rst`). These stand in `signoff/pending` with the other open items.
+the ring's drive miss the architecture's budgets but not a row. The CI took 36 min, and 33 min in a second run of
+the same netlists, against the architecture's 30 min. The 32-code transient, the wake-up and the other
+whole-circuit benches are over their CPU budgets (`doc/failures/ci_time.rst`). These stand in `signoff/pending` with
+the other open items.
 
 ## Verification
 
