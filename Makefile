@@ -18,7 +18,12 @@ $(PYTHON):
 	/usr/bin/python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib pytest
 
-logic: build/dp_ctrl.spice build/dp_ctrl.v
+CELLS_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELLS_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+EVENTS_CORNERS := tt_025C_1v80 ss_n40C_1v60 ff_100C_1v95
+EVENTS := build/dp_ctrl_events.vvp $(foreach corner,$(EVENTS_CORNERS),build/events/dp_ctrl_events_$(corner).spice)
+
+logic: build/dp_ctrl.spice build/dp_ctrl.v $(EVENTS)
 
 # the phase-domain model, compiled for ngspice
 model: build/dp_model.osdi
@@ -33,6 +38,16 @@ build/dp_ctrl.json build/dp_ctrl.v &: rtl/dp_ctrl.sv scripts/synth_ctrl.tcl
 
 build/dp_ctrl.spice: build/dp_ctrl.json scripts/ctrl_spice.tcl
 	tclsh scripts/ctrl_spice.tcl $< $@
+
+# the mapped netlist as an Icarus co-simulation, with the register's delay and edges and the input pins' load at
+# three Liberty corners (EVENTS), for the 32-code transient's comparison with the transistor logic
+build/dp_ctrl_events.vvp: benches/lib/dp_ctrl_events.sv build/dp_ctrl.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.001 -s dp_ctrl_events -o $@ $^ \
+		$(CELLS_VERILOG)/primitives.v $(CELLS_VERILOG)/sky130_fd_sc_hd.v
+
+build/events/dp_ctrl_events_%.spice: build/dp_ctrl.json scripts/ctrl_events.tcl build/dp_ctrl_events.vvp
+	mkdir -p build/events
+	tclsh scripts/ctrl_events.tcl $< $(CELLS_LIBERTY)/sky130_fd_sc_hd__$*.lib build/dp_ctrl_events.vvp $@
 
 test: pytest signoff
 

@@ -1,6 +1,11 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib model.tcl]
 
+# The logic only loads codes here, so it can run as events, and the largest step can be set, for the comparison
+# with the transistor logic in the events study. Until that comparison is recorded at every corner the sign-off
+# keeps the transistor logic.
+set logic [expr {[llength $argv] > 0 ? [lindex $argv 0] : "transistors"}]
+set largest_step [expr {[llength $argv] > 1 ? [lindex $argv 1] : 100e-12}]
 set vdd [bench::param vdd]
 lassign [bench::operating_point [bench::param f_op]] ictl frequency
 
@@ -17,10 +22,10 @@ for {set code 0} {$code < 32} {incr code} {
     lappend codes [expr {$start + $code * $step}] $code
 }
 
-set deck [list [bench::header "32 codes at f_op, whole circuit with the logic"]]
-lappend deck [bench::macro $ictl [list $release 0] $codes]
+set deck [list [bench::header "32 codes at f_op, whole circuit with the logic as $logic"]]
+lappend deck [bench::macro $ictl [list $release 0] $codes $logic]
 lappend deck ".save v(xdut.xcore.P0) v(xdut.xcore.N0) v(OUT) v(RDY)"
-lappend deck ".control" [bench::tran $stop] \
+lappend deck ".control" [bench::tran $stop $largest_step] \
     "meas tran ready when v(RDY)=[expr {$vdd / 2}] rise=1" \
     {echo "t_ready_s = $&ready"} \
     "let i_tap = v(xdut.xcore.P0) - v(xdut.xcore.N0)" "let out = v(OUT)" \

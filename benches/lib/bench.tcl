@@ -69,8 +69,8 @@ proc bench::logic_input {pin initial levels} {
 # ngspice takes the print step as its largest step, so a 100 ps print step leaves the step to its error control.
 # Its default truncation tolerance (7) then puts OUT's 60 ps edge 2 to 3 deg off. At 3 every code's phase lies
 # within 0.3 deg of a run with a 25 ps step, at 60 % of that run's time.
-proc bench::tran {stop} {
-    return "tran 100p [format %.6g $stop]"
+proc bench::tran {stop {largest_step 100e-12}} {
+    return "tran [format %.6g $largest_step] [format %.6g $stop]"
 }
 
 proc bench::tree_load {} {
@@ -216,8 +216,33 @@ proc bench::search_ictl {target} {
     fail "ICTL search for [format %.4g $target] Hz did not converge in 10 runs (last [format %.4g $previous_frequency] Hz)"
 }
 
-# the macro with its sources and the tree load
-proc bench::macro {ictl pd_levels phase_levels} {
+# The logic as an Icarus co-simulation of its mapped netlist, behind bridges with the register's delay and edges
+# at the nearest Liberty corner and its input pins as capacitors. Only benches in which the logic loads codes, and
+# no row judges it, use it.
+namespace eval bench {
+    variable liberty_corner [dict create tt tt_025C_1v80 ss ss_n40C_1v60 ff ff_100C_1v95]
+}
+
+proc bench::logic_events {} {
+    variable root
+    variable liberty_corner
+    set process [param process]
+    if {![dict exists $liberty_corner $process]} {
+        fail "no Liberty corner is set for the co-simulated logic at process $process"
+    }
+    set path [file join $root build events dp_ctrl_events_[dict get $liberty_corner $process].spice]
+    if {![file exists $path]} {
+        fail "the co-simulated logic $path is missing: run make logic"
+    }
+    return [join [list ".include $path" \
+        ".subckt dp_top_events VDD VSS ICTL IREF PD PH4 PH3 PH2 PH1 PH0 OUT RDY" \
+        "xcore VDD VSS ICTL IREF PD EN SI MI3 MI2 MI1 MI0 SQ MQ3 MQ2 MQ1 MQ0 CLK_INT OUT dp_core" \
+        "xctrl VDD VSS CLK_INT PD PH4 PH3 PH2 PH1 PH0 EN RDY SI MI3 MI2 MI1 MI0 SQ MQ3 MQ2 MQ1 MQ0 dp_ctrl_events" \
+        ".ends dp_top_events"] \n]
+}
+
+# the macro with its sources and the tree load, its logic as transistors or as events
+proc bench::macro {ictl pd_levels phase_levels {logic transistors}} {
     set lines [list [current_source ictl ICTL $ictl] [current_source iref IREF [param iref]]]
     lappend lines [logic_input PD 1 $pd_levels]
     for {set bit 4} {$bit >= 0} {incr bit -1} {
@@ -225,21 +250,29 @@ proc bench::macro {ictl pd_levels phase_levels} {
         foreach {time code} $phase_levels { lappend levels $time [expr {($code >> $bit) & 1}] }
         lappend lines [logic_input PH$bit 0 $levels]
     }
-    lappend lines "xdut VDD VSS ICTL IREF PD PH4 PH3 PH2 PH1 PH0 OUT RDY dp_top"
+    switch -- $logic {
+        transistors { set top dp_top }
+        events {
+            lappend lines [logic_events]
+            set top dp_top_events
+        }
+        default { error "macro: logic is transistors or events, not $logic" }
+    }
+    lappend lines "xdut VDD VSS ICTL IREF PD PH4 PH3 PH2 PH1 PH0 OUT RDY $top"
     lappend lines [tree_load]
     return [join $lines \n]
 }
 
 # the whole circuit asleep from t = 0 and released at `release`, with PH from phase_levels; vectors holds
 # name and expression pairs, written to NAME.dat
-proc bench::from_sleep {name title ictl release stop vectors {phase_levels {}}} {
+proc bench::from_sleep {name title ictl release stop vectors {phase_levels {}} {logic transistors}} {
     set nodes {}
     set lets {}
     foreach {vector expression} $vectors {
         lappend lets "let $vector = $expression"
         lappend nodes {*}[regexp -all -inline {v\([^)]+\)} $expression]
     }
-    set deck [list [header $title] [macro $ictl [list $release 0] $phase_levels]]
+    set deck [list [header $title] [macro $ictl [list $release 0] $phase_levels $logic]]
     lappend deck ".save [join [lsort -unique $nodes]]"
     lappend deck ".control" [tran $stop] {*}$lets \
         "set wr_singlescale" "set wr_vecnames" "wrdata $name.dat [dict keys $vectors]" ".endc"

@@ -120,3 +120,15 @@ running, ended SIGNOFF PASS on both configurations and printed every figure of t
 included, to the last digit. Its runs took 11020 s of one thread in all. The 32-code benches took 991 to 1153 s and
 ``fmax`` 724 to 797 s from 965 s in, so the main pass ended at 1786 s. Between two runs of the same netlists the
 time thus moves by about 8 %, and the budget stays unmet in both.
+
+A fifth attempt, against the one-thread budget of 7200 s for the whole CI, runs the logic as an Icarus
+co-simulation of its mapped netlist where it only loads codes (``scripts/ctrl_events.tcl``,
+``benches/lib/dp_ctrl_events.sv``, ``studies/events.toml``). A signoff run of commit ff1f375 with six workers spent
+10720 s of one thread. In the co-simulated 32-code transient at tt the transient took 3.7 min against 13 min with the
+transistor logic, and every code's phase lay within 0.69 deg of the transistor run (0.97 deg at ss_cold), which is
+more than the 0.1 deg that the comparison asks for and more than the spread between earlier runs of one netlist.
+At ff_hot the first bridge, a threshold at mid-supply with no hysteresis, passed unknown states while CLK_INT rested
+near the restoring inverter's threshold during the limiter's start, so the count ended after 91 ns and the weights
+stuck. The bridge now has a tenth of the supply of hysteresis either side of mid-supply, which has not been rerun.
+The sign-off keeps the transistor logic until the comparison, at the sign-off's step and at a fifth of it, is
+recorded at every corner.
