@@ -115,10 +115,67 @@ build/crossings/%.log:
 		--out build/crossings/$* -j 1 > $@.part 2>&1 || echo "exit $$? from $*" >> $@.part
 	mv $@.part $@
 
+# the logic as events against the logic as transistors on the same decks at every corner, outside CI: the 32-code
+# transient at the CI's largest step, at a fifth and at a tenth of it, and fmax's code changes
+EVENTS_BENCHES := rot_events rot_transistors rot_events_fine rot_transistors_fine rot_events_finer \
+	rot_transistors_finer fmax_events fmax_transistors
+COMPARISON_CORNERS := tt ss_cold ff_hot
+COMPARISON := build/events_comparison
+COMPARISON_RUNS := $(foreach bench,$(EVENTS_BENCHES),$(foreach corner,$(COMPARISON_CORNERS),$(COMPARISON)/$(bench).$(corner).log))
+comparison_log = $(COMPARISON)/$(1).$(2)/spec/$(1)/$(2)/command.log
+agreement = PYTHONPATH=python $(PYTHON) -m diophase.agreement
+
+.PHONY: events-comparison
+events-comparison: logic model layout $(PYTHON)
+	rm -rf $(COMPARISON)
+	$(MAKE) -j $(JOBS) $(COMPARISON_RUNS)
+	@status=0; for corner in $(COMPARISON_CORNERS); do \
+		echo "$$corner: 32 codes at the CI's step, events against transistors"; \
+		$(agreement) phases $(call comparison_log,rot_events,$$corner) \
+			$(call comparison_log,rot_transistors,$$corner) || status=1; \
+		echo "$$corner: 32 codes at a fifth of the step, events against transistors"; \
+		$(agreement) phases $(call comparison_log,rot_events_fine,$$corner) \
+			$(call comparison_log,rot_transistors_fine,$$corner) || status=1; \
+		echo "$$corner: 32 codes at a tenth of the step, events against transistors"; \
+		$(agreement) phases $(call comparison_log,rot_events_finer,$$corner) \
+			$(call comparison_log,rot_transistors_finer,$$corner) || status=1; \
+		echo "$$corner: 32 codes, transistors at the CI's step against a fifth of it"; \
+		$(agreement) phases $(call comparison_log,rot_transistors,$$corner) \
+			$(call comparison_log,rot_transistors_fine,$$corner) || status=1; \
+		echo "$$corner: code changes at 300 MHz, events against transistors"; \
+		$(agreement) counts $(call comparison_log,fmax_events,$$corner) \
+			$(call comparison_log,fmax_transistors,$$corner) || status=1; \
+	done; exit $$status
+
+$(COMPARISON)/%.log:
+	mkdir -p $(COMPARISON)
+	signoff sim studies/events.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+		--out $(COMPARISON)/$* -j 1 > $@.part 2>&1 || echo "exit $$? from $*" >> $@.part
+	mv $@.part $@
+
+# the model's block run with fewer periods a state or a shorter first wait, against the sign-off's, at the slow
+# corner, outside CI
+CYCLES_BENCHES := model_hold_1p5 model_hold_1p25 model_hold_1p75 model_start_100 model_hold_1p75_start_100 model_start_60
+
+.PHONY: cycles-comparison
+cycles-comparison: model layout $(PYTHON)
+	rm -rf build/cycles
+	signoff sim studies/cycles.toml model $(CYCLES_BENCHES) --corner ss_cold --out build/cycles -j $(JOBS) \
+		> build/cycles.log 2>&1 || true
+	@status=0; for bench in $(CYCLES_BENCHES); do \
+		echo "$$bench against model:"; \
+		$(agreement) phasors build/cycles/spec/$$bench/ss_cold/model_parameters.txt \
+			build/cycles/spec/model/ss_cold/model_parameters.txt || status=1; \
+	done; exit $$status
+
 # the 32-code transient for five fixed-seed mismatch samples at typical, outside CI
 rot-mismatch: logic model layout $(PYTHON)
 	signoff sim studies/mismatch.toml rot --corner tt --out build/rot_mismatch -j $(JOBS) > build/rot_mismatch.log 2>&1 || true
 	grep '^row \|^rot ' build/rot_mismatch.log
+	for log in build/rot_mismatch/spec/rot/*/command.log; do \
+		grep -q '^duty_pct = ' $$log || { echo "no duty figures in $$log"; exit 1; }; \
+		echo "$$(basename $$(dirname $$log)):" $$(grep '^duty_' $$log); \
+	done
 	cat build/rot_mismatch/spec/values.csv
 
 # the datasheet's phase error and wake-up plots from the folders of a signoff run
@@ -161,3 +218,26 @@ datasheet-table: $(PYTHON)
 	test -n "$(RUN)" || { echo "datasheet-table: name the run, for example RUN='the CI run of commit abc1234'"; exit 1; }
 	PYTHONPATH=python $(PYTHON) -m diophase.datasheet $(dir $(RUNS:/=)) $(foreach config,$(CONFIGS),--config $(config)) \
 		--run "$(RUN)" --out doc/characteristics.rst
+
+# the datasheet's own runs (studies/datasheet.toml), one worker a run, outside CI
+# A run's name is BENCH.CORNER, or BENCH.CORNER.SWEEP for a sweep of DATASHEET_SWEEP_SWEEP at that corner.
+.PHONY: datasheet-runs
+DATASHEET_SWEEP_temp := temp=-20,27,85
+DATASHEET_SWEEP_vdd := vdd=1.62,1.8,1.98
+DATASHEET_RUNS := $(foreach bench,ds_cycle ds_cycle_slow ds_noctl ds_pins,$(foreach corner,tt ss_cold ff_hot,build/datasheet/$(bench).$(corner).log)) \
+	$(foreach corner,tt_drift ss_cold_drift ff_hot_drift,build/datasheet/ds_drift.$(corner).temp.log) \
+	build/datasheet/ds_drift.tt_drift.vdd.log build/datasheet/ds_area.tt.log
+
+datasheet-runs: logic layout $(PYTHON)
+	rm -rf build/datasheet
+	$(MAKE) -j $(JOBS) $(DATASHEET_RUNS)
+	grep -r --include=command.log --include=run.log -E '^[a-z][a-z0-9_]* += +[-+0-9.e]+$$' build/datasheet | sed 's|^build/datasheet/||'
+	! grep -h '^exit ' $(DATASHEET_RUNS)
+
+build/datasheet/%.log:
+	mkdir -p build/datasheet
+	signoff sim studies/datasheet.toml $(word 1,$(subst ., ,$*)) \
+		--corner $(word 2,$(subst ., ,$*)) \
+		$(if $(word 3,$(subst ., ,$*)),--at $(DATASHEET_SWEEP_$(word 3,$(subst ., ,$*)))) \
+		--out build/datasheet/$* -j 1 > $@.part 2>&1 || echo "exit $$? from $*" >> $@.part
+	mv $@.part $@

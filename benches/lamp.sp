@@ -1,20 +1,14 @@
 * limiter delay against its input amplitude, driven through the weighting array
-* The body of the deck that benches/lamp.tcl runs: it puts the header, the cells and the parameters tap_amp and
-* tap_cm (stage 0's amplitude a side and common mode at f_op, from a run of the ring and the array at the corner)
-* in front of it.
+* The body of the deck that benches/lamp.tcl runs. The script puts the header, the cells, benches/lib/mirror.spice
+* and the parameters tap_amp and tap_cm (stage 0's amplitude a side and common mode at f_op, from a run of the ring
+* and the array at the corner) in front of it.
 .param scale = 1
 .csparam fop = {f_op}
 .csparam supply = {vdd}
 
 * bias pins fed by pfet mirrors on the bench supply
-iiref iref_diode 0 dc {iref}
-xmiref_diode iref_diode iref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
-xmiref_out IREF iref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
-ciref_pin IREF 0 1p
-iictl ictl_diode 0 dc {ictl_lo}
-xmictl_diode ictl_diode ictl_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
-xmictl_out ICTL ictl_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
-cictl_pin ICTL 0 1p
+xiref IREF VDDB bench_mirror_w20_l1 current={iref}
+xictl ICTL VDDB bench_mirror_w20_l1 current={ictl_lo}
 xbias VDD VSS ICTL IREF PD VBN_R VBN_W VB_IN dp_bias
 
 * stage 0 drive, a sine through the ring's output resistance into a ring-like node

@@ -12,6 +12,7 @@ puts "tap_cm_v = [format %.4f $common]"
 
 set body [bench::read_text [file join $bench::root benches lamp.sp]]
 set deck [list [bench::header "limiter delay against its input amplitude, driven through the weighting array"]]
+lappend deck ".include [file join $bench::root benches lib mirror.spice]"
 lappend deck ".param tap_amp = [format %.6g $amplitude]" ".param tap_cm = [format %.6g $common]" $body
 set text [bench::run lamp [join $deck \n]]
 

@@ -2,6 +2,7 @@ limiter self-bias loop gain, opened between the bias node and the tail gate line
 
 .include $ROOT/circuits/dp_lim.spice
 .include $ROOT/circuits/dp_bias.spice
+.include $ROOT/benches/lib/mirror.spice
 
 * supply
 vdd VDD 0 {vdd}
@@ -9,14 +10,8 @@ vss VSS 0 0
 
 * bias lines from dp_bias, pins fed by pfet mirrors on the bench supply
 vbench VDDB 0 {vdd}
-iiref iref_diode 0 dc {iref}
-xmiref_diode iref_diode iref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
-xmiref_out IREF iref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
-ciref_pin IREF 0 1p
-iictl ictl_diode 0 dc {ictl_lo}
-xmictl_diode ictl_diode ictl_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
-xmictl_out ICTL ictl_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
-cictl_pin ICTL 0 1p
+xiref IREF VDDB bench_mirror_w20_l1 current={iref}
+xictl ICTL VDDB bench_mirror_w20_l1 current={ictl_lo}
 xbias VDD VSS ICTL IREF PD VBN_R VBN_W VB_IN dp_bias
 
 * summing node seen from the limiter: array load of about 1 kohm and 480 fF, idle at vdd - 0.2 V

@@ -1,5 +1,6 @@
 power-down current of the macro, logic included, bench currents excluded
 .include $ROOT/circuits/dp_top.spice
+.include $ROOT/benches/lib/mirror.spice
 
 * control current near f_op at tt, from an early search of the rot bench; the searches of the CI run of b1af72b
 * give 82.34 uA there
@@ -11,14 +12,8 @@ vss VSS 0 0
 vbench VDDB 0 {vdd}
 
 * control and reference currents, pmos mirrors on the bench supply
-ictl ictl_diode 0 dc {ictl_run}
-xmictl_diode ictl_diode ictl_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8
-xmictl_out ICTL ictl_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8
-cictl_pin ICTL 0 1p
-iiref iref_diode 0 dc {iref}
-xmiref_diode iref_diode iref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
-xmiref_out IREF iref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
-ciref_pin IREF 0 1p
+xictl ICTL VDDB bench_mirror_w100_l1 current={ictl_run}
+xiref IREF VDDB bench_mirror_w20_l1 current={iref}
 
 * awake from 5 ns, asleep again from 205 ns
 vpd pd_drive 0 pwl(0 {vdd} 4.95n {vdd} 5.05n 0 204.95n 0 205.05n {vdd})

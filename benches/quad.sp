@@ -1,6 +1,7 @@
 quadrature error, codes 0 and 8, bias ring array decoders and limiter without the logic
 * code 0 is I alone at +15, code 8 is Q alone at +15; the decoders' inputs are driven as the logic would
 .include $ROOT/circuits/dp_top.spice
+.include $ROOT/benches/lib/mirror.spice
 * control current for about f_op at tt, from the rot bench's search with the extracted array
 .param ictl_run = 82.35u
 .csparam supply = {vdd}
@@ -13,14 +14,8 @@ vss VSS 0 0
 vbench VDDB 0 {vdd}
 
 * control and reference currents, pmos mirrors on the bench supply
-ictl ictl_diode 0 dc {ictl_run}
-xmictl_diode ictl_diode ictl_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8
-xmictl_out ICTL ictl_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8
-cictl_pin ICTL 0 1p
-iiref iref_diode 0 dc {iref}
-xmiref_diode iref_diode iref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
-xmiref_out IREF iref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
-ciref_pin IREF 0 1p
+xictl ICTL VDDB bench_mirror_w100_l1 current={ictl_run}
+xiref IREF VDDB bench_mirror_w20_l1 current={iref}
 
 * released at 5 ns, code 0 until 240 ns, then code 8; enable high, weights through 1 kohm
 * Both codes run in one transient, so they share one mismatch sample.

@@ -1,10 +1,9 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib model.tcl]
 
-# The logic only loads codes here, so it can run as events, and the largest step can be set, for the comparison
-# with the transistor logic in the events study. Until that comparison is recorded at every corner the sign-off
-# keeps the transistor logic.
-set logic [expr {[llength $argv] > 0 ? [lindex $argv 0] : "transistors"}]
+# The logic only loads codes here, but the events study did not match the transistor logic within 0.1 deg a code at
+# any corner (doc/events.rst), so the sign-off keeps the transistors. The study sets the logic and the largest step.
+set logic [bench::code_logic $argv {}]
 set largest_step [expr {[llength $argv] > 1 ? [lindex $argv 1] : 100e-12}]
 set vdd [bench::param vdd]
 lassign [bench::operating_point [bench::param f_op]] ictl frequency

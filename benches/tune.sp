@@ -1,5 +1,6 @@
 ring tuning range, bias and ring with the weighting array as load, ICTL at ictl_lo and ictl_hi side by side
 .option klu
+.include $ROOT/benches/lib/mirror.spice
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -7,14 +8,8 @@ vbench VDDB 0 {vdd}
 vring VDDR 0 {vdd}
 
 * control currents, pmos mirrors on the bench supply
-ilo lo_diode 0 dc {ictl_lo}
-xmlo_diode lo_diode lo_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmlo_out ICTL_LO lo_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-clo_pin ICTL_LO 0 1p
-ihi hi_diode 0 dc {ictl_hi}
-xmhi_diode hi_diode hi_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmhi_out ICTL_HI hi_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-chi_pin ICTL_HI 0 1p
+xictl_lo ICTL_LO VDDB bench_mirror_w40_l05 current={ictl_lo}
+xictl_hi ICTL_HI VDDB bench_mirror_w40_l05 current={ictl_hi}
 
 * reference currents
 iref ref_diode 0 dc {2*iref}

@@ -1,5 +1,6 @@
 ring frequency against control current, eight log-spaced ICTL points from ictl_lo to ictl_hi side by side
 .option klu
+.include $ROOT/benches/lib/mirror.spice
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -11,17 +12,11 @@ rpd pd_drive PD 1k
 
 * one point: its own mirrors, bias, ring and array, loaded as in the tune bench
 .subckt tune_point VDD VSS VDDB PD ictl=20u
-iin in_diode 0 dc {ictl}
-xmin_diode in_diode in_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmin_out ICTL_SRC in_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-cin_pin ICTL_SRC 0 1p
+xictl ICTL_SRC VDDB bench_mirror_w40_l05 current={ictl}
 * ammeter for the current the pin takes, which the mirror's Vds sets a few percent off ictl
 vsense ICTL_SRC ICTL 0
 
-iref ref_diode 0 dc {iref}
-xmref_diode ref_diode ref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmref_out IREF ref_diode VDDB VDDB sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cref_pin IREF 0 1p
+xiref IREF VDDB bench_mirror_w4_l05 current={iref}
 
 xbias VDD VSS ICTL IREF PD VBN_R VBN_W VB_IN dp_bias
 xring VDD VSS VBN_R PD P0 N0 P1 N1 P2 N2 P3 N3 dp_ring

@@ -3,9 +3,10 @@ Crossings of the specification's ranges
 
 Each block's shortest bench was run once, outside CI, at three corners that the specification's ranges allow but
 that CI does not run: fast devices hot at the low supply, and the passives against the transistors. The corners
-are defined in ``studies/crossings.toml`` and the runs are made by ``make crossings`` (one worker a run). Every
-figure below comes from one ``signoff sim`` run of this revision, with the drawn array extracted (capacitance only)
-and every other block on its schematic.
+are defined in ``studies/crossings.toml``. Every figure below comes from one ``signoff sim`` run made by
+``make crossings JOBS=2`` on a copy of commit 7750253 (2026-12-24), with the drawn array extracted (capacitance
+only) and every other block on its schematic. The 15 runs took 2083 s of one thread in all, and ``wake`` took 406
+to 427 s of it at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -49,13 +50,13 @@ Results
      - 110.7
    * - ``tune``: tuning_high, lowest of -20 and 85 C (MHz)
      - at least 300
-     - 602.7
-     - 386.0
-     - 584.6
+     - 600.9
+     - 385.5
+     - 583.1
    * - ``tune``: ring tail Vds at 200 uA, -20 C (V)
      - budget 0.25
-     - 0.227
-     - 0.173
+     - **0.227**
+     - **0.173**
      - 0.538
    * - ``wcell``: wcell_phase_turn (deg)
      - at most 2
@@ -79,9 +80,9 @@ Results
      - 203
    * - ``lloop``: limiter_loop_margin (deg)
      - at least 45
-     - 75.8
+     - 75.5
      - 72.5
-     - 75.1
+     - 75.0
    * - ``lstart``: limiter_startup (ns)
      - at most 100
      - 25.7
@@ -89,9 +90,9 @@ Results
      - 29.8
    * - ``wake``: wakeup_time (ns)
      - at most 1000
-     - 371.9
-     - 379.7
-     - 374.1
+     - 376.9
+     - 384.8
+     - 379.1
 
 Findings
 --------
@@ -106,5 +107,6 @@ Every block works at the three crossings. Two figures miss:
 - At ss_cold_lowrc the array's tails keep 11 mV less than the 0.25 V budget, because VB_IN takes its 0.35 V from a
   poly resistor. The cell still meets its rows there. The case stands in ``signoff/pending``.
 
-The ring's tail Vds at 200 uA and -20 C stays below the 0.25 V budget at ss_cold (0.16 V, see the pending list)
-and reaches 0.17 V at ss_cold_lowrc, where tuning_high still holds 386 MHz.
+The ring's tail Vds at 200 uA and -20 C stays below the architecture's 0.25 V budget at ss_cold (0.16 V, see the
+pending list), at ss_cold_lowrc (0.17 V) and at ff_hot_lowv (0.23 V). Both crossings still hold tuning_high, with
+385.5 and 600.9 MHz.

@@ -104,7 +104,7 @@ PH1 PH0 OUT RDY, in that order.
    * - PD
      - in
      - CMOS, VDD and VSS
-     - asynchronous sleep, high asleep
+     - asynchronous sleep, high asleep, held high while VDD ramps
    * - PH[4:0]
      - in
      - CMOS, VDD and VSS
@@ -112,12 +112,82 @@ PH1 PH0 OUT RDY, in that order.
    * - OUT
      - out
      - CMOS, VDD and VSS
-     - demodulation clock, sized for a 200 ohm and 1 pF tree, low while RDY is low, but for the rest of a high
-       phase in progress when PD rises
+     - demodulation clock, sized for a 200 ohm and 1 pF tree, low while RDY is low, with a high phase in progress
+       cut short when PD rises
    * - RDY
      - out
      - CMOS, VDD and VSS
      - high once the output is released
+
+Area
+----
+
+The drawn weighting array measures 113.6 by 175.9 um. The other analog blocks are not drawn yet, so their area is
+estimated. Each block's device area is scaled by the ratio of drawn area to device area that the array shows, 9.0. A
+device's area is taken as a transistor's width by its length plus 0.5 um of contacted diffusion, or a capacitor's or
+resistor's body. The logic's area is the die of its routed layout. The estimate leaves out the wiring between the
+blocks and the supply grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - ``dp_warray``
+     - 19977 um2
+     - drawn, bounding box of the GDS
+   * - ``dp_ring``
+     - 6826 um2
+     - estimate
+   * - ``dp_lim``
+     - 7306 um2
+     - estimate
+   * - ``dp_bias``
+     - 2532 um2
+     - estimate
+   * - ``dp_wdec``, two
+     - 2400 um2
+     - estimate
+   * - ``dp_ctrl``
+     - 4784 um2
+     - routed die of 69.17 by 69.17 um from the flow
+   * - Macro
+     - about 43800 um2
+     - estimate
+
+The array and the estimates come from ``ds_area`` in the runs of ``make datasheet-runs`` on commit 7750253. The
+array's area is the 19977 um2 that the LVS check of ``signoff/dp_warray.toml`` reported in the CI run of commit
+7750253, and the logic's die comes from the flow in the same CI run.
+
+Absolute maximum ratings
+------------------------
+
+The kit states no absolute maximum ratings for its 1.8 V devices. It states the voltages within which their models
+are valid (SkyWater SKY130 PDK documentation, Device Details, sections "1.8V NMOS FET" and "1.8V PMOS FET"), and
+the ratings below are taken from those. Every pin of the macro reaches the gate or the drain of such a device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Parameter
+     - Rating
+     - Kit limit
+   * - VDD to VSS
+     - at most 1.95 V
+     - Vds and Vgs of nfet_01v8 and pfet_01v8 from 0 to 1.95 V in magnitude
+   * - PD, PH[4:0], ICTL, IREF
+     - VSS to VDD
+     - Vgs of nfet_01v8 from 0 to 1.95 V
+   * - OUT, RDY
+     - not to be driven
+     - driven by the macro's own gates
+
+Note that the specification's supply range reaches 1.98 V, 30 mV above the range that the kit states for its models,
+so every figure at ff_hot comes from models used slightly beyond that range. The cited sections state no temperature
+limit, and the macro has been simulated from -20 to 85 C only. The macro contains no ESD protection, so its pins are
+for connections within the chip only.
 
 Operating conditions
 --------------------
@@ -147,9 +217,9 @@ Operating conditions
      - 200 uA
      - about 58 to 122 uA for 250 MHz, see below
    * - IREF
-     - 
      - 20 uA
-     -
+     - 20 uA
+     - 20 uA
      - the array, limiter and VB_IN currents are fixed ratios of it
    * - Output frequency
      - 200 MHz
@@ -164,9 +234,52 @@ Operating conditions
 
 Both current pins are one NMOS Vgs above VSS, behind a low-voltage cascode, so that a host current source on a
 1.62 V supply keeps at least 0.3 V of compliance. The design rule is that each pin stays at or below 1.3 V at its
-largest current. At ICTL = 200 uA the pin measured 0.67 to 0.75 V over the three corners at -20 and 85 C (``tune``,
-CI run of commit d31df0c, bias and ring on their schematics with the extracted array as load). The IREF pin voltage
-is not printed by any bench.
+largest current. The table gives the pin voltages of the bias block alone, fed by ideal sources in a DC sweep
+(``ds_pins``, schematic, runs of ``make datasheet-runs`` on commit 7750253). Asleep, each pin sits within 7 mV of
+its awake voltage at the same current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Voltage
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ICTL at 20 uA
+     - 0.590 V
+     - 0.641 V
+     - 0.533 V
+   * - ICTL at 200 uA
+     - 0.715 V
+     - 0.754 V
+     - 0.674 V
+   * - ICTL at 250 uA
+     - 0.731 V
+     - 0.769 V
+     - 0.692 V
+   * - IREF at 10 uA
+     - 0.770 V
+     - 0.811 V
+     - 0.726 V
+   * - IREF at 20 uA
+     - 0.833 V
+     - 0.870 V
+     - 0.795 V
+   * - IREF at 40 uA
+     - 0.922 V
+     - 0.952 V
+     - 0.892 V
+   * - VB_IN at IREF of 10, 20 and 40 uA
+     - 1.043, 1.298 and 1.647 V
+     - 1.056, 1.300 and 1.539 V
+     - 1.039, 1.300 and 1.673 V
+
+A host source on VDD therefore keeps at least 0.86 V across it on ICTL at 200 uA and 0.75 V on IREF at ss_cold.
+With the benches' mirror source and the ring as load, the ICTL pin read 0.67 to 0.75 V at 200 uA over the three
+corners at -20 and 85 C (``tune``, CI run of commit 7750253).
+
+IREF is specified at 20 uA only. VB_IN, the gate bias of the array's input pairs, follows IREF as the table shows,
+and the array tails' headroom with it, so no other value of IREF has been simulated for function.
 
 Every bench feeds ICTL and IREF from a PMOS mirror output on its own copy of VDD with 1 pF at the pin, and drives
 the logic inputs through 1 kohm with 100 ps edges. OUT drives 200 ohm in series with 1 pF to ground. The figures of
@@ -206,13 +319,14 @@ Electrical characteristics
 --------------------------
 
 The table below lists every binding and stretch row of the sign-off with its limit, its worst value at tt, ss_cold
-and ff_hot, the netlists it was simulated on and its status. It is generated from the sign-off run that it names by
-``make datasheet-table``. A stretch row is printed and gates nothing.
+and ff_hot (for the logic's flow, its figure at the slow and fast Liberty corners), the netlists it was simulated on
+and its status. It is generated from the sign-off run that it names by ``make datasheet-table``. A stretch row is
+printed and gates nothing.
 
 .. include:: characteristics.rst
 
 The figures below are printed by the benches beside their rows and hold no limit of their own. They come from the
-CI run of commit d31df0c (2026-12-24), the run of the table above. The weighting array is its extracted layout
+CI run of commit 7750253 (2026-12-24), the run of the table above. The weighting array is its extracted layout
 (capacitance only) in every line, the other blocks are on their schematics, and the logic runs as the kit's cell
 transistors wherever the bench includes it.
 
@@ -231,66 +345,66 @@ transistors wherever the bench includes it.
      - -35.7 dBc
      - -39.3 dBc
      - ``wcell``, I cell driven by a sine shaped like stage 0, extracted array
-     - CI of d31df0c
+     - CI of 7750253
    * - 3rd harmonic at the sum, I cell at 15 driven by the ring (budget -30 dBc)
      - -28.2 dBc
      - -28.3 dBc
      - -28.3 dBc
      - ``model`` block run, extracted array, schematic bias, ring, decoders and limiter
-     - CI of d31df0c
+     - CI of 7750253
    * - ICTL for 250 MHz
      - 82.4 uA
      - 122.3 uA
      - 57.6 uA
      - ``rot`` search, analog chain without the logic
-     - CI of d31df0c
+     - CI of 7750253
    * - Stage 0 amplitude a side at 250 MHz, code 0
      - 276 mV
      - 379 mV
      - 204 mV
      - ``lamp`` search, analog chain without the logic
-     - CI of d31df0c
+     - CI of 7750253
    * - VBN_W settled within 1 % after PD release
      - 70.8 ns
      - 78.4 ns
      - 62.7 ns
      - ``wake`` at 200 MHz, whole circuit
-     - CI of d31df0c
+     - CI of 7750253
    * - Sums' common-mode step at a code change, largest
      - 2.8 mV
      - 7.1 mV
      - 1.4 mV
      - ``fmax`` at 300 MHz, whole circuit
-     - CI of d31df0c
+     - CI of 7750253
    * - Phase settled within 1 deg after a code change, slowest change
      - 38.5 ns
      - not told
      - not told
      - ``fmax`` at 300 MHz, whole circuit
-     - CI of d31df0c
+     - CI of 7750253
    * - Limiter delay, sum's rising crossing to OUT's rising edge
      - 45.9 deg
      - 57.6 deg
      - 37.7 deg
      - ``lamp``, schematic limiter behind the extracted array
-     - CI of d31df0c
+     - CI of 7750253
    * - Model parameter, Q tap lag beyond 90 deg
      - 0.69 deg
      - 0.86 deg
      - 0.58 deg
      - ``model`` block run
-     - CI of d31df0c
+     - CI of 7750253
    * - Model parameter, limiter delay at full scale
      - 46.6 deg
      - 58.6 deg
      - 38.3 deg
      - ``model`` block run
-     - CI of d31df0c
+     - CI of 7750253
 
 The ``wcell`` bench drives its cell with a sine, so its 3rd harmonic leaves out the harmonics of the ring's own
-taps. The model's block run drives the array from the ring and reads -28.2 to -28.3 dBc at the three corners (-27.9 to
--29.0 dBc over the mismatch samples), above the architecture's -30 dBc budget for the harmonic line. The 32-code rows include
-the effect of both.
+taps. The model's block run drives the array from the ring and reads -28.2 to -28.3 dBc at the three corners (-27.9
+to -29.0 dBc over the mismatch samples), above the architecture's -30 dBc budget for the harmonic line. The 32-code
+rows include the effect of both.
 
 At 300 MHz the code-change bench gives settling times of 15.4 to 38.5 ns at tt. At ss_cold the five changes whose
 settling could be told took 26.3 to 113.2 ns, the slowest being the 180 deg change back from code 20 to 4. After
@@ -299,6 +413,56 @@ within 1 deg cannot be told there. At ff_hot five changes settled in 16.1 to 37.
 to 4 and from 20 to 4 the phase still drifted by 0.31 and 0.34 deg over the last half of the hold. In the CI run of
 commit 8cfd3df, on the array netlist with its fingers unmerged, every change settled (slowest 116.6 ns at ss_cold),
 so the misses point to the transient's step control rather than to the circuit.
+
+Power and output
+~~~~~~~~~~~~~~~~
+
+The figures below come from ``ds_cycle`` at each corner's control current for 200 MHz and for 250 MHz, searched as
+in the sign-off, with PH at code 0 (runs of ``make datasheet-runs`` on commit 7750253, whole circuit with the
+extracted array, the other blocks on their schematics and the logic as kit cells). The supply power is averaged over
+40 released cycles as in the ``power`` bench and leaves out the ICTL and IREF currents. The edges are those of the
+first cycle of that average, from 10 to 90 % of VDD, into the 200 ohm and 1 pF tree. At 200 MHz they lie within
+4 ps of the 250 MHz figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ICTL for 200 MHz
+     - 62.3 uA
+     - 91.1 uA
+     - 44.1 uA
+   * - Supply power at 200 MHz
+     - 6.85 mW
+     - 6.15 mW
+     - 7.78 mW
+   * - Supply power at 250 MHz
+     - 7.32 mW
+     - 6.64 mW
+     - 8.27 mW
+   * - OUT rise and fall time at the pin, 250 MHz
+     - 221 and 194 ps
+     - 307 and 223 ps
+     - 178 and 214 ps
+   * - Rise and fall time at the tree's capacitor, 250 MHz
+     - 559 and 546 ps
+     - 605 and 558 ps
+     - 545 and 557 ps
+   * - Peak current out of and into OUT, 250 MHz
+     - 5.77 and 5.87 mA
+     - 4.45 and 4.83 mA
+     - 6.62 and 6.49 mA
+   * - ICTL and IREF sunk 50 to 100 ns into sleep, after running at 250 MHz
+     - 82.3 and 19.9 uA
+     - 121.1 and 19.7 uA
+     - 58.2 and 20.0 uA
+
+The ``ds_`` benches of ``studies/datasheet.toml`` run outside CI only, through ``make datasheet-runs``. Their runs
+on commit 7750253 took 5193 s of one thread in all, ``ds_cycle`` 744 to 913 s each and every other run less than a
+minute.
 
 Phase-domain model
 ------------------
@@ -329,7 +493,7 @@ Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every figure in this table is at tt with the extracted array. The model figures come from the ``model`` bench in
-the CI run of commit d31df0c. The transistor figures come from the 32-code transient of the whole circuit with the
+the CI run of commit 7750253. The transistor figures come from the 32-code transient of the whole circuit with the
 logic: the nominal one from ``rot`` in the same run, and seeds 1 to 5 from the mismatch study in
 ``doc/mismatch.rst``, whose circuits are those of commit 7a678a6 with the array's fingers unmerged. The logic and
 EN's launch have changed since; the nominal transient reads 1.539 deg in the study and 1.536 deg in this run. The
@@ -344,7 +508,7 @@ fingers, so at one seed the two sides no longer share the array's draws. Compare
      - Transistors (deg rms)
    * - nominal
      - 1.394
-     - 1.536 (CI of d31df0c), 1.539 (mismatch study)
+     - 1.536 (CI of 7750253), 1.539 (mismatch study)
    * - seed 1
      - 1.479
      - 1.698
@@ -373,7 +537,7 @@ fingers, so at one seed the two sides no longer share the array's draws. Compare
 Over the eight samples at tt the model gives a mean plus three sigma of 1.758 deg (2.037 at ss_cold and 1.523 at
 ff_hot). Its eight samples at tt span 1.340 to 1.665 deg, and the study's five transistor samples 1.473 to 1.762 deg.
 At the nominal corners the model reads 0.14 deg lower than the transistors at tt, 0.43 deg lower at ss_cold (1.430
-against 1.857) and 0.15 deg higher at ff_hot (1.409 against 1.260), all in the CI run of commit d31df0c (row
+against 1.857) and 0.15 deg higher at ff_hot (1.409 against 1.260), all in the CI run of commit 7750253 (row
 ``model_agreement``).
 No transistor mismatch sample has been run at ss_cold or ff_hot.
 
@@ -385,7 +549,8 @@ in the Fourier sums. Note that the transistor transient also runs at a 100 ps st
 ``model_agreement`` share it.
 
 With the planted decoder fault (``tests/faults/decoder_bit3_dump_from_bit2.patch``, the bit-3 dump driver fed from
-bit 2) the model read 11.24 deg at tt in the CI run of commit d31df0c, against the 3 deg limit of ``rms_phase_error_model``.
+bit 2) the model read 11.24 deg at tt in the CI run of commit 7750253, against the 3 deg limit of
+``rms_phase_error_model``.
 
 Wake-up and power-down
 ----------------------
@@ -430,7 +595,7 @@ which runs at the ring's frequency.
 With PH steady, RDY rises 70.5 cycles after the first rising edge of CLK_INT. The time before CLK_INT starts is set
 by the limiter's start-up from sleep (row ``limiter_startup``).
 
-.. list-table:: Wake-up at 200 MHz (``wake``, whole circuit, CI run of commit d31df0c)
+.. list-table:: Wake-up at 200 MHz (``wake``, whole circuit, CI run of commit 7750253)
    :header-rows: 1
 
    * - Figure
@@ -467,21 +632,25 @@ followed at once by a release has not been simulated.
 PD is asynchronous. When PD rises the synchroniser clears at once, which clears EN and RDY, the PH samples, the
 counter and the weight register (code 0). The limiter's latch keeps EN's fall from the output NAND until the NAND's
 clock is low, but PD also stops the limiter and parks that clock low, which ends OUT's high phase. A high phase in
-progress can therefore still be cut short when PD rises. In sleep every tail is off, the decoders hold every group in
-the dump and no DC path is left from VDD to VSS. The supply current asleep was 0.0563 uA at ff_hot, logic included,
-averaged 1.5 to 2 us after PD rose (row ``pd_current``, ``pd``, CI run of commit d31df0c). This figure excludes the
-ICTL and IREF currents, which the pins keep sinking in sleep.
+progress is therefore cut short when PD rises. In ``ds_cycle`` (runs named under Power and output) PD was raised a
+tenth of a period after OUT rose at 250 MHz. OUT fell 0.88, 1.37 and 0.63 ns after PD crossed mid-supply at tt,
+ss_cold and ff_hot, which ended that high phase after 1.39, 1.88 and 1.15 ns instead of 2.00, 1.97 and 2.01 ns. RDY
+fell 0.69, 1.00 and 0.52 ns after PD, and OUT and CLK_INT then stayed below 6 mV. In sleep every tail is off, the
+decoders hold every group in the dump and no DC path is left from VDD to VSS. The supply current asleep was 0.0563
+uA at ff_hot, logic included, averaged 1.5 to 2 us after PD rose (row ``pd_current``, ``pd``, CI run of commit
+7750253). This figure excludes the ICTL and IREF currents, which the pins keep sinking in sleep.
 
 Phase codes
 -----------
 
-The decoder takes the quadrant from PH[4:3] and the step within it from PH[2:0]. The I magnitudes within a quadrant
-are 15, 15, 14, 12, 11, 8, 6 and 3, and the Q magnitudes are the same in reverse order. They are exchanged in
-quadrants 1 and 3, and the signs of I and Q are ++, -+, -- and +- in quadrants 0 to 3. Each weight in the table is
-therefore 15 cos and 15 sin of PH x 11.25 deg, rounded. Every line has been checked against the decoder table in
-``rtl/dp_ctrl.sv``. The ideal delay is counted from code 0 and is added to a common offset, which the phase rows
-remove by a best fit. A larger code gives a later edge. Rounding alone leaves 0.35 deg rms and 0.70 deg peak of
-phase error and an amplitude within 4 %.
+The decoder takes the quadrant from PH[4:3] and the step within it from PH[2:0]. Over the eight steps of a quadrant
+the I magnitudes are 15, 15, 14, 12, 11, 8, 6 and 3, and the Q magnitudes 0, 3, 6, 8, 11, 12, 14 and 15, so the Q
+magnitude at step k is the I magnitude at step 8 - k, and 0 at step 0. They are exchanged in quadrants 1 and 3, and
+the signs of I and Q are ++, -+, -- and +- in quadrants 0 to 3. Each weight in the table is therefore 15 cos and 15
+sin of PH x 11.25 deg, rounded. Every line has been checked against the decoder table in ``rtl/dp_ctrl.sv``. The
+ideal delay is counted from code 0 and is added to a common offset, which the phase rows remove by a best fit. A
+larger code gives a later edge. Rounding alone leaves 0.35 deg rms and 0.70 deg peak of phase error and an amplitude
+within 4 %.
 
 .. list-table::
    :header-rows: 1
@@ -653,21 +822,35 @@ phase error and an amplitude within 4 %.
      - 348.75
 
 The common offset of OUT behind the internal I tap at 250 MHz was 102.6, 119.8 and 88.3 deg at tt, ss_cold and
-ff_hot (``rot``, CI run of commit d31df0c), so the absolute delay of OUT moves with the corner while the steps
+ff_hot (``rot``, CI run of commit 7750253), so the absolute delay of OUT moves with the corner while the steps
 between codes hold.
 
 Integration notes
 -----------------
 
+Power-up
+~~~~~~~~
+
+PD must be held high while VDD ramps, because only PD clears the synchroniser, the counter and the weight register.
+In ``ds_cycle`` VDD rose from 0 V to the corner's supply in 50 ns with PD following it. OUT stayed below 40 mV.
+RDY rose with VDD, to at most 0.48, 0.56 and 0.38 V at tt, ss_cold and ff_hot, until VDD reached 0.96, 1.12 and
+0.80 V, and stayed below a tenth of VDD from then on, so RDY must not be read before VDD is up. Slower ramps, and a ramp with
+PD low, have not been simulated.
+
 Control and reference currents
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ICTL and IREF must come from current sources on VDD, for example a PMOS mirror output as in the benches. At ss_cold
-(1.62 V) and 200 uA the ICTL pin leaves such a source at least 0.87 V, and the design rule keeps at least 0.3 V. The
-pins keep sinking both currents in sleep, because VBN_R and VBN_W are the pins' own gate lines and are kept charged
-so that they need not be recharged through a 20 uA pin at wake. Neither current is included in the active power or
-the sleep current. A host that turns the sources off in sleep lets these lines discharge, and wake-up from that
-state has not been simulated.
+ICTL and IREF must come from current sources on VDD, for example a PMOS mirror output as in the benches. The pins
+keep sinking both currents in sleep, because VBN_R and VBN_W are the pins' own gate lines and are kept charged so
+that they need not be recharged through a 20 uA pin at wake. In ``ds_cycle`` the sources delivered the same current
+50 to 100 ns into sleep as while awake, within 0.1 uA (table under Power and output). Neither current is included
+in the supply power or the sleep current. A host that turns the sources off in sleep lets these lines discharge,
+and wake-up from that state has not been simulated.
+
+RDY never rises without ICTL. With the ICTL pin open (1 pF) and IREF supplied, ``ds_noctl`` released PD and ran for
+1 us at each corner (runs of ``make datasheet-runs`` on commit 7750253, whole circuit as in ``ds_cycle``). The ring
+did not start, CLK_INT gave two or three edges from the limiter's start at release and none after 200 ns, OUT stayed
+at 0 V and RDY below 4 mV. A host that waits for RDY should give up after the 1 us wake-up limit.
 
 The ``tune`` and ``tune_curve`` benches feed ICTL from a PMOS mirror whose output depends on the pin's voltage.
 In the tuning-curve run it delivered 193.7 uA instead of 200 uA at ss_cold and 21.0 uA instead of 20 uA at ff_hot,
@@ -678,8 +861,8 @@ Setting the frequency
 
 The output frequency is the ring's, and it is set only by ICTL. The macro has no frequency loop, so the host must
 set ICTL for the wanted frequency at its own process, supply and temperature. The curve in ``doc/plots/tuning.png``
-comes from ``make tuning-curve`` on 2026-12-23, eight log-spaced points a corner at the corner's own temperature,
-with bias and ring on their schematics and the extracted array as load.
+comes from ``make tuning-curve TUNING_JOBS=2`` on commit 7750253 (2026-12-24), eight log-spaced points a corner at
+the corner's own temperature, with bias and ring on their schematics and the extracted array as load.
 
 .. list-table::
    :header-rows: 1
@@ -698,9 +881,38 @@ with bias and ring on their schematics and the extracted array as load.
      - 106.2 to 646.8 MHz
 
 Within the 200 to 300 MHz band the frequency rises about as ICTL to the power 0.75 to 0.8, that is 1.5 MHz per uA
-at ss_cold, 2.3 MHz per uA at tt and 3.4 MHz per uA at ff_hot. With mismatch alone, at a fixed 82.35 uA and tt, the
-I-tap frequency over 24 fixed-seed samples spread from 239.7 to 264.9 MHz, a sigma of 2.6 % (``quad``, CI run of
-commit d31df0c, extracted array).
+at ss_cold, 2.3 MHz per uA at tt and 3.4 MHz per uA at ff_hot.
+
+With no loop, the frequency at a fixed ICTL drifts with temperature, supply and mismatch. The table gives the ring
+frequency at each corner's control current for 250 MHz, held while the temperature moves (``ds_drift``, the
+search's own ring run of bias, ring, array at code 0 and limiter into the tree load, runs of
+``make datasheet-runs`` on commit 7750253).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices, supply and ICTL
+     - -20 C
+     - 27 C
+     - 85 C
+   * - tt, 1.80 V, 82.35 uA
+     - 266.8 MHz
+     - 249.6 MHz
+     - 236.4 MHz
+   * - ss, 1.62 V, high R and C, 122.27 uA
+     - 249.9 MHz
+     - 242.2 MHz
+     - 252.6 MHz
+   * - ff, 1.98 V, low R and C, 57.59 uA
+     - 299.5 MHz
+     - 272.2 MHz
+     - 249.9 MHz
+
+At tt, 27 C and 82.35 uA the ring ran at 239.6 MHz with VDD at 1.62 V and at 258.2 MHz at 1.98 V (``ds_drift``,
+same runs). With mismatch alone, at a fixed 82.35 uA and tt, the I-tap frequency over 24 fixed-seed samples spread
+from 239.7 to 264.9 MHz, a sigma of 2.6 % that includes the bench's own mirror (``quad``, CI run of commit 7750253,
+extracted array). A host that needs the frequency within a few percent must therefore set ICTL at its own
+temperature and supply or close a loop around the macro.
 
 The 32-code phase rows are measured at 250 MHz. At 300 MHz only codes 0 and 4, the wake hold and code changes of
 one step, 90 deg and 180 deg are simulated (``fmax``), and at 200 MHz only the wake-up. No 32-code figure exists at
@@ -709,9 +921,9 @@ the band's edges.
 Output load
 ~~~~~~~~~~~
 
-OUT is a tapered inverter driver sized for the lumped tree model of 200 ohm in series with 1 pF. The duty cycle
-over the 32 codes was 49.2 to 50.4 % at the three corners and the active power 7.32 mW at tt and 250 MHz into this
-load (CI run of commit d31df0c).
+OUT is a tapered inverter driver sized for the lumped tree model of 200 ohm in series with 1 pF, and no other load
+has been simulated. Its edges and peak currents into this load are given under Power and output. The mean duty
+cycle over the 32 codes was 49.2 to 50.4 % at the three corners (``rot``, CI run of commit 7750253).
 
 PH timing
 ~~~~~~~~~
@@ -720,17 +932,21 @@ PH may change at any time, since it is sampled on falling edges of CLK_INT and t
 samples agree. A change is therefore applied two to three cycles after it is made, and a bit that moves near a
 sampling edge cannot load a mixed code. During wake-up the register takes its first code before the hold count
 starts and then holds it until two cycles of released output have passed, so PH must stay steady over two
-successive falling edges for the count to start at all. Once RDY is high, no output cycle is lost at a code change
-(row ``code_change_cycles_lost``). A 180 deg change may come out as one period of 1.5 or of 0.5 I-tap periods. In the
-CI run of commit d31df0c both 180 deg changes gave the shorter period at ss_cold, and the longer one at tt and
-ff_hot.
+successive falling edges for the count to start at all.
+
+A phase change gives one irregular output cycle, the one in which the new weights take effect, which is longer or
+shorter than a period. The phase then settles within 1 deg over the times given under Electrical characteristics.
+Once RDY is high no output cycle is lost at a change (row ``code_change_cycles_lost``), but a 180 deg change may
+come out as one period of 1.5 or of 0.5 I-tap periods. In ``fmax`` at 300 MHz (CI run of commit 7750253) both 180
+deg changes gave one OUT pulse more than the step accounts for at ss_cold, that is the shorter period, and the
+longer one at tt and ff_hot. ``fmax`` does not print the width of the irregular cycle at this revision. Codes must
+therefore be changed between exposures, while no pixel integrates.
 
 Power-down
 ~~~~~~~~~~
 
-PD acts at once and does not wait for the low phase: it parks the limiter's clock low, so a high phase in progress
-can be cut short when PD rises. Logic fed from OUT must tolerate one short pulse on entering sleep. RDY falls with
-PD.
+PD acts at once and does not wait for the low phase, so a high phase in progress is cut short when PD rises (see
+Wake-up and power-down). Logic fed from OUT must tolerate one short pulse on entering sleep. RDY falls with PD.
 
 Open items
 ~~~~~~~~~~
@@ -772,7 +988,8 @@ Plots
 .. figure:: plots/tuning.png
 
    Ring frequency against ICTL at the pin for the three corners at their own temperatures, bias and ring on their
-   schematics with the extracted array as load, made by ``make tuning-curve`` (run of 2026-12-23, on the array netlist before its fingers were merged).
+   schematics with the extracted array as load, made by ``make tuning-curve TUNING_JOBS=2`` on commit 7750253
+   (2026-12-24).
 
 .. figure:: plots/rot_error_corners.png
 

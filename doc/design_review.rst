@@ -335,3 +335,126 @@ ff_hot, 71 to 80 deg of loop margin and a faster start from sleep, and reported 
      - ``fmax`` holds the 90 and 180 deg codes 150 ns. CI of commit 645a6be: the slowest change settled within
        1 deg in 38.6 ns at tt and 32.9 ns at ff_hot; at ss_cold the edges of two changes scatter by up to 1.13 deg
        about a steady phase, so ``fmax`` says it cannot tell, and the other changes settled in 13.0 to 116.6 ns.
+
+Review of the work beyond the specification
+-------------------------------------------
+
+The third review read the CI run of commit d31df0c as an integrator would and recomputed its phase errors from the
+raw waveforms (R23 to R31 and R37). R32 to R36 come from a reading of the plan for the simulation cost, the drawn
+core and the delay-locked variant. Rows that a later issue takes name it; the delay-locked variant is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 18 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covering test or run
+     - Run so far
+   * - R23
+     - At the crossing ff_hot_highrc the weighting cell's phase turn is 2.01 deg against 2 deg, because the units
+       shared between SUM_P and SUM_N move the load's pole with the gain code.
+     - risk
+     - Longer common-gate units or a cascode, then a redrawn array. Taken by the margin issue.
+     - ``wcell`` at ff_hot_highrc (``make crossings``)
+     - ``doc/crossings.rst``, rerun on this revision's circuits. Open (``crossing_wcell_phase_turn``).
+   * - R24
+     - At the crossing ss_cold_lowrc the array's tail Vds margin is -11 mV, because VB_IN is a fixed drop across a
+       poly resistor.
+     - risk
+     - VB_IN from a replica of a pair and its tail. Taken by the margin issue.
+     - ``wcell`` at ss_cold_lowrc prints the tail margin
+     - ``doc/crossings.rst``. Open (``array_tail_headroom_crossing``).
+   * - R25
+     - The duty figure was the mean over the 32 codes, so one code could sit further from 50 % unseen.
+     - measurement
+     - ``rot`` prints the duty of the code farthest from 50 % as ``duty_pct``, with ``duty_mean_pct`` and
+       ``duty_worst_code`` beside it. ``make rot-mismatch`` prints each sample's three duty figures.
+     - ``rot`` at every corner; ``make rot-mismatch``
+     - ``diophase.phase`` on the ``rot.dat`` of the CI run of commit 7750253: 49.71, 48.92 and 50.68 % at tt,
+       ss_cold and ff_hot (codes 3, 20 and 29) against means of 49.83, 49.21 and 50.44 %. Within 47 to 53 %.
+       ``rot-mismatch`` not rerun.
+   * - R26
+     - The jitter estimate covered one ring stage at f_slow only.
+     - measurement
+     - ``jitter`` adds the array's and the limiter's noise at their crossings to the ring's, root-sum-square, at
+       f_slow and f_op, and its log names the parts. Meeting 3 ps is the margin issue's.
+     - ``jitter`` at every corner
+     - One ``signoff sim`` of ``jitter`` at each corner on this revision: 5.47, 4.19 and 7.58 ps at tt, ss_cold
+       and ff_hot (ring 2.59, 2.41 and 3.25 ps of it at f_slow). The stretch row is missed at every corner
+       (``stretch_period_jitter``).
+   * - R27
+     - The 32-code error is a pattern of four cycles over the codes from a third harmonic common to the I and Q
+       drive (-28.2 dBc at the sum with the ring's drive).
+     - risk
+     - Taken by the margin issue.
+     - ``rot`` at every corner; the model's ``model_h3_dbc``
+     - Open (``sum_third_harmonic``).
+   * - R28
+     - The 32-code proof runs at f_op only.
+     - risk
+     - A make target at 200 and 300 MHz at the three corners. Taken by the margin issue.
+     - The band-edge record
+     - Not built.
+   * - R29
+     - The CI's one-thread sum (12188 s in the CI of d31df0c) would not fit a 2-core machine once more blocks are
+       drawn.
+     - risk
+     - ``.ci/run`` prints the sum of its runs' one-thread seconds beside its wall time. The logic runs as an
+       Icarus co-simulation where it only loads codes (R34, R36).
+     - ``.ci/run``
+     - See ``doc/failures/ci_time.rst``. Open (``ci_cpu_budget``).
+   * - R30
+     - The datasheet had wrong sources and labels and lacked items an integrator needs.
+     - measurement
+     - Each figure of ``doc/datasheet.rst`` names its run, and the missing items are added.
+     - The datasheet read against its runs
+     - See the datasheet.
+   * - R31
+     - At a code change OUT can give one narrow pulse or one pulse more or less, and no document said so.
+     - measurement
+     - ``fmax`` prints the shortest OUT high and low time, the lowest peak and the highest trough in the hold
+       after each change. The datasheet says that a phase change gives one irregular cycle, so codes are changed
+       between exposures.
+     - ``fmax`` at every corner
+     - ``diophase.change`` on the ``fmax.dat`` of the CI run of commit 7750253: shortest high time 0.806, 0.367
+       and 1.146 ns at tt, ss_cold and ff_hot, the narrow pulse at ss_cold peaking at 90.7 % of the supply.
+   * - R32
+     - The delay-locked variant's detector locks at (1 - d) T for a reference of duty d.
+     - breaks
+     - A detector that compares both edge pairs, and a duty corrector ahead of the line.
+     - The variant's lock and 32-code runs at 40 and 60 % duty
+     - Not built (the variant's issue).
+   * - R33
+     - The variant's lock indicator never fires when the pump currents differ by 5 %.
+     - breaks
+     - A threshold at the reset path plus 5 % of a period, timed in ``dp_pfd``.
+     - The variant's wake-up with the pump's mismatch
+     - Not built (the variant's issue).
+   * - R34
+     - Co-simulating the logic where it only loads codes leaves about 8800 s against 6000.
+     - risk
+     - The budget set from a measured speed-up; each later block and mode states its cost before it is built.
+     - ``.ci/run``'s printed sum
+     - See ``doc/events.rst`` and ``doc/failures/ci_time.rst``.
+   * - R35
+     - When REF stops while the variant is locked, it can relock at 1.5 periods with RDY still high.
+     - breaks
+     - A REF-loss detector with its own time base that clears EN and RDY and reruns the start-up.
+     - The variant with REF stopped for 1 us
+     - Not built (the variant's issue).
+   * - R36
+     - The co-simulated logic has one timing and one edge rate, while the kit cells are slower at ss.
+     - risk
+     - The bridges take each corner's clock-to-Q delay and edges from its Liberty file. The comparison with the
+       transistor logic is recorded at every corner, and a corner where it differs keeps the transistor logic.
+     - ``make events-comparison``
+     - See ``doc/events.rst``.
+   * - R37
+     - The model's mismatch sweep prints the RMS error only, not each sample's worst code.
+     - risk
+     - Taken by the margin issue.
+     - ``model`` at every corner
+     - Not built.

@@ -51,10 +51,11 @@ def test_phases_garbled_fails(tmp_path):
 
 
 def test_counts_differ_and_missing(tmp_path, capsys):
-    first = "hold_cycles = 81\npulse_deficit = 0\ncycles_lost = 0\nrunt_pulses = 1\n"
-    second = "hold_cycles = 81\npulse_deficit = 0\ncycles_lost = 1\nrunt_pulses = 1\n"
+    table = "  time_ns from   to step_deg lost settle_ns\n   445.58    0    4    45.00    0     36.60\n"
+    first = "hold_cycles = 81\npulse_deficit = 0\n" + table + "   512.36    4   12    90.00    0   scatter\ncycles_lost = 0\n"
+    second = "hold_cycles = 81\npulse_deficit = 0\n" + table + "   512.36    4   12    90.00   -1   scatter\ncycles_lost = 1\n"
     assert agreement.main(["counts", write(tmp_path, "a.log", first), write(tmp_path, "b.log", second)]) == 0
-    assert agreement.figures(capsys.readouterr().out)["counts_differing"] == 1
+    assert agreement.figures(capsys.readouterr().out)["counts_differing"] == 2
     assert agreement.main(["counts", write(tmp_path, "c.log", "hold_cycles = 81\n"),
                            write(tmp_path, "d.log", second)]) == 1
 
@@ -72,3 +73,14 @@ def test_phasor_moves_scale_with_the_fundamental():
     assert third == pytest.approx(0.03, rel=1e-3)
     with pytest.raises(MeasurementError):
         agreement.phasor_moves(first, Parameters({("i", 15): (2.0, 0.1)}))
+
+
+def test_phasor_moves_of_a_small_weight_are_taken_at_full_scale():
+    class Parameters:
+        def __init__(self, phasors):
+            self.phasors = phasors
+
+    first = Parameters({("i", 15): (2.0, 0.0), ("i", 0): (0.002j, 0.0)})
+    second = Parameters({("i", 15): (2.0, 0.0), ("i", 0): (0.002, 0.0)})
+    fundamental, _ = agreement.phasor_moves(first, second)
+    assert fundamental == pytest.approx(math.degrees(abs(0.002j - 0.002) / 2.0), rel=1e-9)

@@ -22,12 +22,14 @@ def schedule_of(codes, hold=HOLD, first=10):
 
 
 def waves(codes, hold=HOLD, taus=None, stalls=None, runts=(), early=(), errors=None, steps=None, duty=0.5,
-          falls_only=(), scatter=0.0):
+          falls_only=(), scatter=0.0, widths=None, heights=None):
     """I tap, OUT and the sums' common mode for a code schedule. Change i (from 1) reaches the output
     LATENCY cycles after its time and then decays to its phase with time constant taus[i]; stalls[i]
-    drops that many pulses from there; early takes a half-period step as an earlier edge. The phase law is
+    drops that many pulses from there; early takes a half-period step as an earlier edge. widths and heights
+    set the high time, as a share of a period, and the peak of the pulse that rises in cycle k. The phase law is
     kept as waves.delay for expected_settle."""
     taus, stalls, errors, steps = taus or {}, stalls or {}, errors or {}, steps or {}
+    widths, heights = widths or {}, heights or {}
     schedule = schedule_of(codes, hold)
     stop = schedule[-1][0] + hold * CYCLE
     time = np.arange(0.0, stop + 2 * CYCLE, STEP)
@@ -55,12 +57,12 @@ def waves(codes, hold=HOLD, taus=None, stalls=None, runts=(), early=(), errors=N
         if k in dropped and k not in runts:
             continue
         rise = k * CYCLE + (delay(k) + jitter[k]) / 360.0 * CYCLE
-        width = duty * CYCLE
+        width = widths.get(k, duty) * CYCLE
         # only the falling edge follows the code
         if any(k >= switch[i] for i in falls_only):
             rise = k * CYCLE + LAG / 360.0 * CYCLE
             width = 0.3 * CYCLE
-        high = 0.6 * VDD if k in runts else VDD
+        high = heights.get(k, 0.6 * VDD if k in runts else VDD)
         points += [rise - 25e-12, rise + 25e-12, rise + width - 25e-12, rise + width + 25e-12]
         levels += [0.0, high, high, 0.0]
     output = np.interp(time, points, levels)
@@ -309,3 +311,110 @@ def test_a_silent_output_fails():
     time, reference, output, common, schedule, stop, _ = waves([0, 4])
     with pytest.raises(MeasurementError, match="no full-swing output rise"):
         change.code_changes(time, reference, np.zeros_like(output), common, VDD, schedule, stop)
+
+
+# OUT's shortest high and low times and its extremes after each change
+
+def first_rise(k, turn_deg):
+    """Mid-supply rise of the pulse in cycle k, turn_deg past the lag."""
+    return (k + (LAG + turn_deg) / 360.0) * CYCLE
+
+
+def test_clean_changes_give_half_periods_and_full_swings():
+    found = measure([0, 4, 12, 4, 20, 3])
+    for item in found:
+        assert item.min_high_s == pytest.approx(0.5 * CYCLE, abs=1e-12)
+        # a later edge lengthens the low time before it, an earlier one shortens it
+        assert item.min_low_s == pytest.approx(min(0.5, 0.5 + item.share) * CYCLE, abs=1e-12)
+        assert item.lowest_peak_v == pytest.approx(VDD, abs=1e-9)
+        assert item.highest_trough_v == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.35), (0.35, 0.2)])
+def test_a_narrow_pulse_after_each_change_in_both_orders(first, second):
+    codes = [0, 8, 0]
+    _, _, _, _, _, _, switch = waves(codes)
+    found = measure(codes, widths={switch[1]: first, switch[2]: second})
+    assert [item.min_high_s for item in found] == pytest.approx([first * CYCLE, second * CYCLE], abs=1e-12)
+    # the step to 8 lengthens a low time and the step back shortens one to a quarter period
+    assert [item.min_low_s for item in found] == pytest.approx([0.5 * CYCLE, 0.25 * CYCLE], abs=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [(0.85, 0.7), (0.7, 0.85)])
+def test_a_narrow_low_time_after_each_change_in_both_orders(first, second):
+    # a wide pulse just before the new code's first rise leaves a short low time, the step of 4 codes putting
+    # that rise 45 deg later or earlier
+    codes = [0, 4, 0]
+    _, _, _, _, _, _, switch = waves(codes)
+    found = measure(codes, widths={switch[1] - 1: first, switch[2] - 1: second})
+    expected = [(1.0 - first + 0.125) * CYCLE, (1.0 - second - 0.125) * CYCLE]
+    assert [item.min_low_s for item in found] == pytest.approx(expected, abs=1e-12)
+    assert [item.min_high_s for item in found] == pytest.approx([0.5 * CYCLE, 0.5 * CYCLE], abs=1e-12)
+
+
+def test_a_low_pulse_is_timed_at_mid_supply():
+    # a pulse peaking at 60 % of VDD crosses mid-supply a third of its 50 ps edge late on each side
+    codes = [0, 8]
+    _, _, _, _, _, _, switch = waves(codes)
+    found = measure(codes, widths={switch[1] + 3: 0.3}, heights={switch[1] + 3: 0.6 * VDD})
+    assert found[0].min_high_s == pytest.approx(0.3 * CYCLE - 2 * 50e-12 / 3, abs=1e-12)
+    assert found[0].lowest_peak_v == pytest.approx(0.6 * VDD, abs=1e-9)
+
+
+def test_a_pulse_below_mid_supply_shows_only_in_the_peak():
+    codes = [0, 8]
+    _, _, _, _, _, _, switch = waves(codes)
+    found = measure(codes, heights={switch[1] + 3: 0.4 * VDD})
+    assert found[0].lowest_peak_v == pytest.approx(0.4 * VDD, abs=1e-9)
+    assert found[0].min_high_s == pytest.approx(0.5 * CYCLE, abs=1e-12)
+    assert found[0].min_low_s == pytest.approx(0.5 * CYCLE, abs=1e-12)
+
+
+def test_a_low_time_that_stays_high_shows_in_the_trough():
+    codes = [0, 8]
+    time, reference, output, common, schedule, stop, switch = waves(codes)
+    # the low time before the fourth pulse of code 8 only dips to 70 % of VDD
+    rise = first_rise(switch[1] + 3, 90.0)
+    dip = (time > rise - 0.6 * CYCLE) & (time < rise + 0.1 * CYCLE)
+    output = np.where(dip, np.maximum(output, 0.7 * VDD), output)
+    found = change.code_changes(time, reference, output, common, VDD, schedule, stop)
+    assert found[0].highest_trough_v == pytest.approx(0.7 * VDD, abs=1e-9)
+    # the high times on either side merge at mid-supply, so no low time is cut short
+    assert found[0].min_low_s == pytest.approx(0.5 * CYCLE, abs=1e-12)
+
+
+def test_a_hold_without_a_whole_pulse_fails():
+    codes = [0, 8]
+    time, reference, output, common, schedule, stop, _ = waves(codes)
+    # OUT stuck high from the change on: its rises stop, so the lost cycles cannot be counted either
+    stuck = np.where(time > schedule[1][0], VDD, output)
+    with pytest.raises(MeasurementError):
+        change.code_changes(time, reference, stuck, common, VDD, schedule, stop)
+    with pytest.raises(MeasurementError, match="no whole OUT high time"):
+        change.pulse_widths(time, stuck, VDD, schedule[1][0] + CYCLE, stop)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])
+def test_cli_prints_each_change_and_the_least_of_all(tmp_path, capsys, first, second):
+    codes = [0, 8, 0]
+    _, _, _, _, _, _, switch = waves(codes)
+    options = {"widths": {switch[1]: first, switch[2]: second}, "heights": {switch[2] + 5: 0.8 * VDD}}
+    time, reference, output, common, schedule, stop, _ = waves(codes, **options)
+    path = tmp_path / "fmax.dat"
+    write(path, time, {"i_tap": reference, "out": output, "cm": common})
+    assert change.main([str(path), "--table", *arguments(schedule, stop)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    header = lines[0].split()
+    rows = [dict(zip(header, line.split())) for line in lines[1:3]]
+    assert [float(row["high_ns"]) for row in rows] == pytest.approx([first * CYCLE * 1e9, second * CYCLE * 1e9],
+                                                                     abs=1e-3)
+    assert [float(row["low_ns"]) for row in rows] == pytest.approx([0.5 * CYCLE * 1e9, 0.25 * CYCLE * 1e9], abs=1e-3)
+    assert [float(row["peak_pct"]) for row in rows] == pytest.approx([100.0, 80.0], abs=0.05)
+    assert [float(row["trough_pct"]) for row in rows] == pytest.approx([0.0, 0.0], abs=0.05)
+    printed = dict(line.split(" = ") for line in lines if " = " in line)
+    assert float(printed["min_high_ns"]) == pytest.approx(0.2 * CYCLE * 1e9, abs=1e-3)
+    assert float(printed["min_low_ns"]) == pytest.approx(0.25 * CYCLE * 1e9, abs=1e-3)
+    assert float(printed["min_peak_pct"]) == pytest.approx(80.0, abs=0.05)
+    assert float(printed["max_trough_pct"]) == pytest.approx(0.0, abs=0.05)
+    # a pulse that stops at 80 % of VDD is no full swing, so it also counts as lost
+    assert int(printed["cycles_lost"]) == 1

@@ -223,6 +223,15 @@ namespace eval bench {
     variable liberty_corner [dict create tt tt_025C_1v80 ss ss_n40C_1v60 ff ff_100C_1v95]
 }
 
+# the logic of a bench that only loads codes: the bench's argument where one is given, for the events study,
+# else events at the processes where that study matched the transistor logic (doc/events.rst), else `otherwise`
+proc bench::code_logic {arguments processes {otherwise transistors}} {
+    if {[llength $arguments] > 0} {
+        return [lindex $arguments 0]
+    }
+    return [expr {[param process] in $processes ? "events" : $otherwise}]
+}
+
 proc bench::logic_events {} {
     variable root
     variable liberty_corner

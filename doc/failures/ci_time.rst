@@ -132,3 +132,19 @@ near the restoring inverter's threshold during the limiter's start, so the count
 stuck. The bridge now has a tenth of the supply of hysteresis either side of mid-supply, which has not been rerun.
 The sign-off keeps the transistor logic until the comparison, at the sign-off's step and at a fifth of it, is
 recorded at every corner.
+
+The sixth attempt uses the co-simulation where the events study shows it matches (``doc/events.rst``): the code
+changes of ``fmax`` at tt and ff_hot, in a run of their own that starts from sleep with the code already loaded and
+changes it from six cycles after RDY. The hold and first pulse run on the transistor logic to 40 cycles after the
+latest RDY, as before. At ss_cold ``fmax`` keeps its one transient on the transistor logic, because a second
+transient on transistors would repeat the wake-up. ``rot`` keeps the transistor logic at every corner: at 10 ps
+the two logics still lay 0.178, 0.836 (at 20 ps) and 0.109 deg apart at tt, ss_cold and ff_hot, against the 0.1 deg
+asked, so the largest lever, about 1000 s of the 32-code transient a corner, is not taken. ``jitter``
+grew by about 17 s a corner to add the array's and the limiter's parts.
+
+The model's block runs were tried shorter at ss_cold (``make cycles-comparison``, ``studies/cycles.toml``), against
+the sign-off's two periods a state, the window from 0.95 of a period and a first wait of 150 ns. The largest move
+of any state's phasor, taken at its cell's full-scale fundamental, was 2.99 deg with 1.5 periods a state, 8.50 deg
+with 1.25, 0.90 deg with 1.75, 0.14 deg with a first wait of 100 ns, 0.50 deg with 60 ns and 0.93 deg with 1.75 periods and 100 ns, all above the
+0.05 deg that a cut may move them. The block runs therefore keep their length.
+

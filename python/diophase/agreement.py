@@ -11,7 +11,7 @@ from .model import read_parameters
 from .phase import MeasurementError, wrap
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-COUNTS = ("hold_cycles", "pulse_deficit", "cycles_lost", "runt_pulses")
+COUNTS = ("hold_cycles", "pulse_deficit", "cycles_lost")
 
 
 def read_log(path):
@@ -45,6 +45,28 @@ def code_phases(text, source="log"):
     return np.array([phases[code] for code in range(32)])
 
 
+def change_losses(text, source="log"):
+    """The change table of an fmax log: (time_ns, from, to) against the cycles lost at that change."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.split()[:3] == ["time_ns", "from", "to"]:
+            break
+    else:
+        raise MeasurementError(f"{source} holds no change table")
+    losses = []
+    for line in lines[index + 1:]:
+        words = line.split()
+        if len(words) < 5 or not words[1].isdigit():
+            break
+        try:
+            losses.append(((int(words[1]), int(words[2])), int(words[4])))
+        except ValueError as error:
+            raise MeasurementError(f"{source}: unreadable row '{line.strip()}'") from error
+    if not losses:
+        raise MeasurementError(f"{source}: the change table is empty")
+    return losses
+
+
 def figures(text):
     found = {}
     for line in text.splitlines():
@@ -60,15 +82,19 @@ def phase_differences(first, second):
 
 
 def phasor_moves(first, second):
-    """Largest move of each state's fundamental and third-harmonic phasor, as an angle at the fundamental's size."""
+    """Largest move of each state's fundamental and third-harmonic phasor, as an angle at its cell's full-scale
+    fundamental, the size at which a cell's phasor turns the sum."""
     if set(first.phasors) != set(second.phasors):
         raise MeasurementError("the two parameter files hold different states")
+    full_scale = {}
+    for (cell, _), (one, _) in second.phasors.items():
+        full_scale[cell] = max(full_scale.get(cell, 0.0), abs(one))
     fundamental, third = 0.0, 0.0
     for state, (one, three) in first.phasors.items():
         other_one, other_three = second.phasors[state]
-        size = abs(other_one)
+        size = full_scale[state[0]]
         if size == 0.0:
-            continue
+            raise MeasurementError(f"the {state[0]} cell's fundamental is zero at every weight")
         fundamental = max(fundamental, math.degrees(abs(one - other_one) / size))
         third = max(third, math.degrees(abs(three - other_three) / size))
     return fundamental, third
@@ -80,7 +106,7 @@ def main(argv=None):
     phases_parser = commands.add_parser("phases", help="two rot logs, every code's phase")
     phases_parser.add_argument("first")
     phases_parser.add_argument("second")
-    counts_parser = commands.add_parser("counts", help="two fmax logs, the counted figures")
+    counts_parser = commands.add_parser("counts", help="two fmax logs, the counted figures and each change's loss")
     counts_parser.add_argument("first")
     counts_parser.add_argument("second")
     phasors_parser = commands.add_parser("phasors", help="two model parameter files")
@@ -109,6 +135,14 @@ def main(argv=None):
                 same = first[name] == second[name]
                 differ += not same
                 print(f"{name}: {first[name]:g} and {second[name]:g}, {'same' if same else 'differ'}")
+            first_losses = change_losses(read_log(args.first), args.first)
+            second_losses = change_losses(read_log(args.second), args.second)
+            if [change for change, _ in first_losses] != [change for change, _ in second_losses]:
+                raise MeasurementError("the two logs change between different codes")
+            for ((before, after), one), (_, other) in zip(first_losses, second_losses):
+                same = one == other
+                differ += not same
+                print(f"lost from {before} to {after}: {one} and {other}, {'same' if same else 'differ'}")
             print(f"counts_differing = {differ}")
         else:
             first, second = read_parameters(args.first), read_parameters(args.second)

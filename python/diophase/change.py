@@ -1,4 +1,5 @@
-"""Output after a change of the phase code: cycles lost, settling and the sums' common-mode step."""
+"""Output after a change of the phase code: cycles lost, settling, the sums' common-mode step and OUT's shortest
+high and low times."""
 
 import argparse
 import math
@@ -11,6 +12,9 @@ from .phase import MeasurementError, circular_mean, crossings, delays_deg, read_
 from .wake import full_swing_rises
 
 CODES = 32
+# a high excursion is counted from 10 % of VDD and a low one from 90 %, so a pulse that never reaches mid-supply
+# still shows in the peak
+EXCURSION_SHARE = 0.1
 
 
 @dataclass
@@ -24,6 +28,10 @@ class Change:
     drift_deg: float
     scatter_deg: float
     cm_step_v: float
+    min_high_s: float
+    min_low_s: float
+    lowest_peak_v: float
+    highest_trough_v: float
 
     @property
     def settled(self):
@@ -123,6 +131,42 @@ def common_mode_step(reference_edges, starts, means, change, end, before_cycles=
     return float(deviation[np.argmax(np.abs(deviation))])
 
 
+def excursions(time, signal, level, above, start, stop):
+    """Start, end and extreme of each excursion above (or below) the level that starts within [start, stop].
+    One still under way when the run ends is left out."""
+    starts = crossings(time, signal, level, above)
+    ends = crossings(time, signal, level, not above)
+    found = []
+    for begin in starts[(starts >= start) & (starts <= stop)]:
+        later = ends[ends > begin]
+        if len(later) == 0:
+            break
+        inside = signal[np.searchsorted(time, begin, "right"):np.searchsorted(time, later[0], "left")]
+        if len(inside) == 0:
+            extreme = level
+        else:
+            extreme = float(np.max(inside) if above else np.min(inside))
+        found.append((float(begin), float(later[0]), extreme))
+    return found
+
+
+def pulse_widths(time, output, vdd, start, stop):
+    """OUT's shortest high and low times at mid-supply that begin within [start, stop], and the lowest peak and
+    highest trough of its excursions there."""
+    widths = []
+    for above in (True, False):
+        found = excursions(time, output, vdd / 2, above, start, stop)
+        if not found:
+            kind = "high" if above else "low"
+            raise MeasurementError(f"no whole OUT {kind} time between {start:.4g} and {stop:.4g} s")
+        widths.append(min(end - begin for begin, end, _ in found))
+    peaks = excursions(time, output, EXCURSION_SHARE * vdd, True, start, stop)
+    troughs = excursions(time, output, (1 - EXCURSION_SHARE) * vdd, False, start, stop)
+    if not peaks or not troughs:
+        raise MeasurementError(f"OUT does not swing between 10 and 90 % of VDD between {start:.4g} and {stop:.4g} s")
+    return widths[0], widths[1], min(peak for _, _, peak in peaks), max(trough for _, _, trough in troughs)
+
+
 def check_schedule(schedule, stop, codes=CODES):
     if len(schedule) < 2:
         raise MeasurementError("the schedule needs a first code and at least one change")
@@ -158,7 +202,8 @@ def code_changes(time, reference, output, common_mode, vdd, schedule, stop, tole
         lost = cycles_lost(reference_edges, rises, change, end, share)
         settle, drift, _, scatter = settling(reference_edges, edges, change, end, tolerance_deg)
         step = common_mode_step(reference_edges, starts, means, change, end)
-        changes.append(Change(change, int(before), int(after), share, lost, settle, drift, scatter, step))
+        pulses = pulse_widths(time, output, vdd, change, end)
+        changes.append(Change(change, int(before), int(after), share, lost, settle, drift, scatter, step, *pulses))
     return changes
 
 
@@ -187,11 +232,14 @@ def main(argv=None):
         return 1
     if args.table:
         print(f"{'time_ns':>9} {'from':>4} {'to':>4} {'step_deg':>8} {'lost':>4} {'settle_ns':>9} "
-              f"{'drift_deg':>9} {'scatter_deg':>11} {'cm_step_mv':>10}")
+              f"{'drift_deg':>9} {'scatter_deg':>11} {'cm_step_mv':>10} {'high_ns':>7} {'low_ns':>7} "
+              f"{'peak_pct':>8} {'trough_pct':>10}")
         for change in changes:
             settle = f"{change.settle_s * 1e9:9.2f}" if change.settled else f"{change.status:>9}"
             print(f"{change.time * 1e9:9.2f} {change.before:4d} {change.after:4d} {360.0 * change.share:8.2f} "
-                  f"{change.lost:4d} {settle} {change.drift_deg:9.3f} {change.scatter_deg:11.3f} {change.cm_step_v * 1e3:10.2f}")
+                  f"{change.lost:4d} {settle} {change.drift_deg:9.3f} {change.scatter_deg:11.3f} "
+                  f"{change.cm_step_v * 1e3:10.2f} {change.min_high_s * 1e9:7.3f} {change.min_low_s * 1e9:7.3f} "
+                  f"{100.0 * change.lowest_peak_v / args.vdd:8.1f} {100.0 * change.highest_trough_v / args.vdd:10.1f}")
     # a half-period step can come out as an earlier edge, which gains a pulse and loses none
     print(f"cycles_lost = {max(0, max(change.lost for change in changes))}")
     moving = [change for change in changes if change.status == "moving"]
@@ -207,6 +255,10 @@ def main(argv=None):
     if not moving and not scattered:
         print(f"settle_ns = {max(change.settle_s for change in changes) * 1e9:.2f}")
     print(f"cm_step_mv = {max(abs(change.cm_step_v) for change in changes) * 1e3:.2f}")
+    print(f"min_high_ns = {min(change.min_high_s for change in changes) * 1e9:.3f}")
+    print(f"min_low_ns = {min(change.min_low_s for change in changes) * 1e9:.3f}")
+    print(f"min_peak_pct = {100.0 * min(change.lowest_peak_v for change in changes) / args.vdd:.1f}")
+    print(f"max_trough_pct = {100.0 * max(change.highest_trough_v for change in changes) / args.vdd:.1f}")
     return 0
 
 

@@ -29,6 +29,8 @@ class CodePhase:
     ideal_deg: float
     error_deg: float
     edges: int
+    duty_pct: float = math.nan
+    duty_cycles: int = 0
 
 
 @dataclass
@@ -39,6 +41,8 @@ class Rotation:
     max_error_deg: float
     worst_code: int
     duty_pct: float
+    duty_mean_pct: float
+    duty_worst_code: int
     codes: list
 
 
@@ -115,12 +119,17 @@ def delays_deg(reference_edges, output_edges, cycle):
     return delay / cycle * 360.0
 
 
-def duty(time, signal, level, start, stop):
+def duty(time, signal, level, start, stop, cycle=None):
+    """High share of each whole cycle between two rises within [start, stop]. Given the reference's cycle, a cycle
+    more than a quarter away from it fails, because a missing or an extra pulse would read as a duty."""
     rises = crossings(time, signal, level, True)
     falls = crossings(time, signal, level, False)
     rises = rises[(rises >= start) & (rises <= stop)]
     high = []
     for rise, following in zip(rises[:-1], rises[1:]):
+        if cycle is not None and abs((following - rise) / cycle - 1.0) > 0.25:
+            raise MeasurementError(f"the output's cycle at {rise:.4g} s lasts {following - rise:.4g} s against the "
+                                   f"reference's {cycle:.4g} s, a missing or an extra pulse")
         fall = falls[(falls > rise) & (falls < following)]
         if len(fall) != 1:
             raise MeasurementError(f"output has {len(fall)} falling edges in the cycle at {rise:.4g} s")
@@ -138,7 +147,7 @@ def rotation(waves, start, step, codes=32, measured=4, reference_level=0.0, outp
     cycle = period(reference_edges[(reference_edges >= start) & (reference_edges <= end)])
     if not 2 * measured * cycle < step:
         raise MeasurementError(f"a code lasts {step:.4g} s, too short for {measured} cycles of {cycle:.4g} s after it settles")
-    results, high = [], []
+    results = []
     for code in range(codes):
         stop = start + (code + 1) * step
         window = (output_edges > stop - measured * cycle) & (output_edges <= stop)
@@ -148,17 +157,24 @@ def rotation(waves, start, step, codes=32, measured=4, reference_level=0.0, outp
         if len(phases) == 0:
             raise MeasurementError(f"code {code}: no reference edge before its output edges")
         phase = circular_mean(phases) % 360.0
-        results.append(CodePhase(code, phase, code * STEP_DEG, math.nan, int(window.sum())))
-        high += duty(waves.time, waves.output, output_level, stop - measured * cycle, stop)
+        high = duty(waves.time, waves.output, output_level, stop - measured * cycle, stop, cycle)
+        if not high:
+            raise MeasurementError(f"code {code}: no whole output cycle in its last {measured} cycles for the duty")
+        results.append(CodePhase(code, phase, code * STEP_DEG, math.nan, int(window.sum()),
+                                 float(100.0 * np.mean(high)), len(high)))
     offset = circular_mean([result.phase_deg - result.ideal_deg for result in results])
     errors = wrap([result.phase_deg - result.ideal_deg - offset for result in results])
     for result, error in zip(results, errors):
         result.error_deg = float(error)
     worst = int(np.argmax(np.abs(errors)))
-    if not high:
-        raise MeasurementError("no whole output cycle to take the duty cycle from")
+
+    # duty of the code farthest from 50 %, and the mean over every measured cycle
+    duties = np.array([result.duty_pct for result in results])
+    cycles = np.array([result.duty_cycles for result in results])
+    duty_worst = int(np.argmax(np.abs(duties - 50.0)))
+    duty_mean = float(np.sum(duties * cycles) / np.sum(cycles))
     return Rotation(cycle, offset % 360.0, float(np.sqrt(np.mean(errors ** 2))), float(abs(errors[worst])), worst,
-                    float(100.0 * np.mean(high)), results)
+                    float(duties[duty_worst]), duty_mean, duty_worst, results)
 
 
 def plot(result, path, title):
@@ -193,7 +209,6 @@ def main(argv=None):
     parser.add_argument("--table", action="store_true", help="print the per-code table")
     parser.add_argument("--plot", help="write a PNG of error against code")
     parser.add_argument("--title", default="phase error against code")
-    parser.add_argument("--prefix", default="", help="prefix for the printed figure names")
     args = parser.parse_args(argv)
     try:
         waves = read_columns(args.data, args.reference, args.output)
@@ -205,15 +220,21 @@ def main(argv=None):
         print(f"{'code':>4} {'phase_deg':>10} {'ideal_deg':>10} {'error_deg':>10} {'edges':>5}")
         for code in result.codes:
             print(f"{code.code:4d} {code.phase_deg:10.3f} {code.ideal_deg:10.3f} {code.error_deg:10.3f} {code.edges:5d}")
+        # duty in a table of its own, because diophase.plots reads the phase table as rows of five words
+        print(f"{'code':>4} {'duty_pct':>8} {'cycles':>6}")
+        for code in result.codes:
+            print(f"{code.code:4d} {code.duty_pct:8.3f} {code.duty_cycles:6d}")
     if args.plot:
         plot(result, args.plot, args.title)
-    prefix = args.prefix
-    print(f"{prefix}rms_err_deg = {result.rms_error_deg:.4f}")
-    print(f"{prefix}max_err_deg = {result.max_error_deg:.4f}")
-    print(f"{prefix}worst_code = {result.worst_code}")
-    print(f"{prefix}offset_deg = {result.offset_deg:.3f}")
-    print(f"{prefix}period_ns = {result.period_s * 1e9:.5f}")
-    print(f"{prefix}duty_pct = {result.duty_pct:.3f}")
+    print(f"rms_err_deg = {result.rms_error_deg:.4f}")
+    print(f"max_err_deg = {result.max_error_deg:.4f}")
+    print(f"worst_code = {result.worst_code}")
+    print(f"offset_deg = {result.offset_deg:.3f}")
+    print(f"period_ns = {result.period_s * 1e9:.5f}")
+    print(f"duty_mean_pct = {result.duty_mean_pct:.3f}")
+    print(f"duty_worst_code = {result.duty_worst_code}")
+    # duty_pct stays the last line, where make rot stops printing the log
+    print(f"duty_pct = {result.duty_pct:.3f}")
     return 0
 
 

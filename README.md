@@ -26,7 +26,10 @@ them. That file also holds `dp_core`, the analog chain with its decoders and int
 benches without the logic use, and `dp_chain`, the same without the decoders, on which the control-current search
 runs the ring with the array's gate lines at code 0's levels. The control logic is SystemVerilog in `rtl/dp_ctrl.sv`. `make` maps it with Yosys onto
 sky130_fd_sc_hd and writes a SPICE subcircuit of the kit's cells to `build/dp_ctrl.spice`
-(`scripts/ctrl_spice.tcl`), so every whole-circuit bench simulates the logic as transistors.
+(`scripts/ctrl_spice.tcl`), so the whole-circuit benches simulate the logic as transistors. Only the code changes
+at 300 MHz at tt and ff_hot, where the logic just loads codes and its match with the transistors is recorded, run
+the same mapped netlist as an Icarus co-simulation behind bridges with the kit cells' timing at the corner
+(`doc/events.rst`).
 
 The weighting array steers each input pair's current through binary common-gate units into the sums or into a dump
 that is split across both sums, so the sums carry the same current and admittance at every code. The limiter
@@ -70,7 +73,8 @@ logic routed by OpenROAD with its own extraction. Corners are the specification'
 of `.ci/run` on a clean clone of commit d31df0c with an empty HOME, on the quiet 8-core machine, one ngspice thread a
 run (2026-12-24). It ended SIGNOFF PASS on `diophase.toml` (24 of 24 rows, its three planted faults caught) and on
 `dp_warray.toml` (its planted fault caught by LVS), with exit 0 after 2142 s. The datasheet's table of
-characteristics (`doc/characteristics.rst`) is generated from the same run.
+characteristics (`doc/characteristics.rst`) is generated from the CI run of commit 7750253, on the same circuits and
+benches.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -131,6 +135,14 @@ of 8cfd3df and this one, whose netlists differ only in the array's merged finger
 without the decoders, the rms figures moved from 1.543, 1.809 and 1.229 deg to 1.536, 1.857 and 1.260 deg and the
 worst errors from 2.31, 2.72 and 2.02 deg to 2.46, 2.82 and 2.16 deg. Read the figures with that spread.
 
+Since that run three figures have changed their definition or their parts. `duty_pct` is now the duty of the code
+farthest from 50 %, with the mean beside it: 49.71, 48.92 and 50.68 % at tt, ss_cold and ff_hot (codes 3, 20 and 29),
+recomputed from the `rot.dat` of the CI run of commit 7750253, whose means are the table's. The jitter estimate now
+adds the array's and the limiter's noise at their crossings to the ring's, at f_slow and f_op, and reads 5.47, 4.19
+and 7.58 ps in one `signoff sim` of `jitter` at each corner on this revision, so the stretch row is missed at every
+corner. `fmax` prints the shortest OUT high and low time after each code change, and at tt and ff_hot runs its code
+changes with the logic as events in a transient of their own (`doc/events.rst`).
+
 The phase rows at ss_cold, which the first cut missed (3.93 deg rms, 8.36 deg worst), are met after two repairs:
 the dump split across both sums, so a code change no longer moves the sums' common mode, and a limiter whose delay
 no longer follows its input's amplitude. Five fixed-seed mismatch samples of the 32-code transient at tt
@@ -181,11 +193,15 @@ The planted faults are patches in `tests/faults/`, each applied by `signoff` to 
 | the array drawn with one steering slot swapped | LVS of `dp_warray.toml` |
 | the hold counter cleared to 1, so the hold is one cycle short | `logic_bench` |
 
-Three studies run outside CI. `make crossings` runs each block's shortest bench at the crossings of the
-specification's ranges (`studies/crossings.toml`, recorded in `doc/crossings.rst`). `make rot-mismatch` runs the
-32-code transient for five fixed-seed mismatch samples at tt (`studies/mismatch.toml`, recorded in
-`doc/mismatch.rst`). `make tuning-curve` runs the ring at eight control currents at each corner
-(`studies/tuning.toml`) and plots `doc/plots/tuning.png`.
+These studies run outside CI. `make events-comparison` runs the 32-code transient and the code changes with the logic
+as events and as transistors at every corner, at the sign-off's step and a finer one (`studies/events.toml`, recorded
+in `doc/events.rst`), and `make cycles-comparison` runs the model's block run with fewer periods a state
+(`studies/cycles.toml`, recorded in `doc/failures/ci_time.rst`). `make crossings` runs each block's shortest bench at
+the crossings of the specification's ranges (`studies/crossings.toml`, recorded in `doc/crossings.rst`).
+`make rot-mismatch` runs the 32-code transient for five fixed-seed mismatch samples at tt (`studies/mismatch.toml`,
+recorded in `doc/mismatch.rst`). `make datasheet-runs` makes the datasheet's own runs (`studies/datasheet.toml`), and
+`make tuning-curve` runs the ring at eight control currents at each corner (`studies/tuning.toml`) and plots
+`doc/plots/tuning.png`.
 
 ## Commands
 
