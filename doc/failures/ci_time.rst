@@ -148,3 +148,11 @@ of any state's phasor, taken at its cell's full-scale fundamental, was 2.99 deg 
 with 1.25, 0.90 deg with 1.75, 0.14 deg with a first wait of 100 ns, 0.50 deg with 60 ns and 0.93 deg with 1.75 periods and 100 ns, all above the
 0.05 deg that a cut may move them. The block runs therefore keep their length.
 
+The CI of commit d8dde18, which carries the sixth attempt, took 2719 s on a clean clone with an empty HOME and
+nothing else running, and ended SIGNOFF PASS on both configurations. It printed a one-thread sum of 14721 s against
+15829 s in the CI of 7750253 (rot 4354 s, fmax 2490 s, the model's 27 block runs 2453 s, wake 1396 s, quad 1131 s,
+the faults 861 s). ``fmax`` took 688 and 638 s at tt and ff_hot against 1110 and 999 s, and 1164 s at ss_cold, where
+it is unchanged. Its hold and first-pulse figures are those of the CI of 7750253 except ``first_pulse_ratio``, whose
+median now spans the hold's run only (0.9966, 0.9948 and 0.9991 against 1.0008, 0.9948 and 0.9995). The budget of
+7200 s stays unmet after this attempt and stands in ``signoff/pending`` (``ci_cpu_budget``).
+
