@@ -326,9 +326,10 @@ printed and gates nothing.
 .. include:: characteristics.rst
 
 The figures below are printed by the benches beside their rows and hold no limit of their own. They come from the
-CI run of commit 7750253 (2026-12-24), the run of the table above. The weighting array is its extracted layout
+CI run of commit c8ee6bd (2026-12-24), the run of the table above. The weighting array is its extracted layout
 (capacitance only) in every line, the other blocks are on their schematics, and the logic runs as the kit's cell
-transistors wherever the bench includes it.
+transistors wherever the bench includes it, except in the code changes of ``fmax`` at tt and ff_hot, where it runs
+as events (``doc/events.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -345,74 +346,74 @@ transistors wherever the bench includes it.
      - -35.7 dBc
      - -39.3 dBc
      - ``wcell``, I cell driven by a sine shaped like stage 0, extracted array
-     - CI of 7750253
+     - CI of c8ee6bd
    * - 3rd harmonic at the sum, I cell at 15 driven by the ring (budget -30 dBc)
      - -28.2 dBc
      - -28.3 dBc
      - -28.3 dBc
      - ``model`` block run, extracted array, schematic bias, ring, decoders and limiter
-     - CI of 7750253
+     - CI of c8ee6bd
    * - ICTL for 250 MHz
      - 82.4 uA
      - 122.3 uA
      - 57.6 uA
      - ``rot`` search, analog chain without the logic
-     - CI of 7750253
+     - CI of c8ee6bd
    * - Stage 0 amplitude a side at 250 MHz, code 0
      - 276 mV
      - 379 mV
      - 204 mV
      - ``lamp`` search, analog chain without the logic
-     - CI of 7750253
+     - CI of c8ee6bd
    * - VBN_W settled within 1 % after PD release
      - 70.8 ns
      - 78.4 ns
      - 62.7 ns
      - ``wake`` at 200 MHz, whole circuit
-     - CI of 7750253
+     - CI of c8ee6bd
    * - Sums' common-mode step at a code change, largest
-     - 2.8 mV
-     - 7.1 mV
-     - 1.4 mV
+     - 3.35 mV
+     - 7.10 mV
+     - 1.45 mV
      - ``fmax`` at 300 MHz, whole circuit
-     - CI of 7750253
+     - CI of c8ee6bd
    * - Phase settled within 1 deg after a code change, slowest change
-     - 38.5 ns
+     - 38.7 ns
      - not told
-     - not told
+     - 35.4 ns
      - ``fmax`` at 300 MHz, whole circuit
-     - CI of 7750253
+     - CI of c8ee6bd
    * - Limiter delay, sum's rising crossing to OUT's rising edge
      - 45.9 deg
      - 57.6 deg
      - 37.7 deg
      - ``lamp``, schematic limiter behind the extracted array
-     - CI of 7750253
+     - CI of c8ee6bd
    * - Model parameter, Q tap lag beyond 90 deg
      - 0.69 deg
      - 0.86 deg
      - 0.58 deg
      - ``model`` block run
-     - CI of 7750253
+     - CI of c8ee6bd
    * - Model parameter, limiter delay at full scale
      - 46.6 deg
      - 58.6 deg
      - 38.3 deg
      - ``model`` block run
-     - CI of 7750253
+     - CI of c8ee6bd
 
 The ``wcell`` bench drives its cell with a sine, so its 3rd harmonic leaves out the harmonics of the ring's own
 taps. The model's block run drives the array from the ring and reads -28.2 to -28.3 dBc at the three corners (-27.9
 to -29.0 dBc over the mismatch samples), above the architecture's -30 dBc budget for the harmonic line. The 32-code
 rows include the effect of both.
 
-At 300 MHz the code-change bench gives settling times of 15.4 to 38.5 ns at tt. At ss_cold the five changes whose
-settling could be told took 26.3 to 113.2 ns, the slowest being the 180 deg change back from code 20 to 4. After
-the changes from 4 to 12 and from 4 to 20 the edges scatter by up to 1.02 deg about a steady phase, so settling
-within 1 deg cannot be told there. At ff_hot five changes settled in 16.1 to 37.8 ns, and after the changes from 0
-to 4 and from 20 to 4 the phase still drifted by 0.31 and 0.34 deg over the last half of the hold. In the CI run of
-commit 8cfd3df, on the array netlist with its fingers unmerged, every change settled (slowest 116.6 ns at ss_cold),
-so the misses point to the transient's step control rather than to the circuit.
+At 300 MHz the code-change bench gives settling times of 13.5 to 38.7 ns at tt and 11.9 to 35.4 ns at ff_hot, where
+the changes run with the logic as events, whose output edges scatter by at most 0.07 deg about the settled phase. At
+ss_cold, on the transistor logic, the five changes whose settling could be told took 26.3 to 113.2 ns, the slowest
+being the 180 deg change back from code 20 to 4. After the changes from 4 to 12 and from 4 to 20 the edges scatter
+by up to 1.02 deg about a steady phase, so settling within 1 deg cannot be told there. In the CI run of commit
+8cfd3df, on the array netlist with its fingers unmerged, every change settled (slowest 116.6 ns at ss_cold), so the
+miss points to the transient's step control rather than to the circuit.
 
 Power and output
 ~~~~~~~~~~~~~~~~
@@ -493,12 +494,10 @@ Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every figure in this table is at tt with the extracted array. The model figures come from the ``model`` bench in
-the CI run of commit 7750253. The transistor figures come from the 32-code transient of the whole circuit with the
+the CI run of commit c8ee6bd. The transistor figures come from the 32-code transient of the whole circuit with the
 logic: the nominal one from ``rot`` in the same run, and seeds 1 to 5 from the mismatch study in
-``doc/mismatch.rst``, whose circuits are those of commit 7a678a6 with the array's fingers unmerged. The logic and
-EN's launch have changed since; the nominal transient reads 1.539 deg in the study and 1.536 deg in this run. The
-model runs the study's seed numbers, but each merged device of the array now draws one mismatch value for all its
-fingers, so at one seed the two sides no longer share the array's draws. Compare their spreads, not single seeds.
+``doc/mismatch.rst``, run on the circuits of that commit. Each seed draws the same mismatch on both sides: the
+model step that ``rot`` runs at the end of each sample printed the ``model`` bench's figure for that seed.
 
 .. list-table::
    :header-rows: 1
@@ -508,22 +507,22 @@ fingers, so at one seed the two sides no longer share the array's draws. Compare
      - Transistors (deg rms)
    * - nominal
      - 1.394
-     - 1.536 (CI of 7750253), 1.539 (mismatch study)
+     - 1.536
    * - seed 1
      - 1.479
-     - 1.698
+     - 1.680
    * - seed 2
      - 1.416
-     - 1.473
+     - 1.737
    * - seed 3
-     - 1.476
-     - 1.608
+     - 1.477
+     - 1.697
    * - seed 4
      - 1.665
-     - 1.762
+     - 1.771
    * - seed 5
      - 1.356
-     - 1.597
+     - 1.566
    * - seed 6
      - 1.340
      - not run
@@ -535,10 +534,10 @@ fingers, so at one seed the two sides no longer share the array's draws. Compare
      - not run
 
 Over the eight samples at tt the model gives a mean plus three sigma of 1.758 deg (2.037 at ss_cold and 1.523 at
-ff_hot). Its eight samples at tt span 1.340 to 1.665 deg, and the study's five transistor samples 1.473 to 1.762 deg.
-At the nominal corners the model reads 0.14 deg lower than the transistors at tt, 0.43 deg lower at ss_cold (1.430
-against 1.857) and 0.15 deg higher at ff_hot (1.409 against 1.260), all in the CI run of commit 7750253 (row
-``model_agreement``).
+ff_hot). Its eight samples at tt span 1.340 to 1.665 deg, and the study's five transistor samples 1.566 to 1.771 deg,
+0.11 to 0.32 deg above the model at the same seed. At the nominal corners the model reads 0.14 deg lower than the
+transistors at tt, 0.43 deg lower at ss_cold (1.430 against 1.857) and 0.15 deg higher at ff_hot (1.409 against
+1.260), all in the CI run of commit c8ee6bd (row ``model_agreement``).
 No transistor mismatch sample has been run at ss_cold or ff_hot.
 
 The model's figure depends on the time step of its block run. On a copy of the tt run folder, a 25 ps step instead
@@ -960,8 +959,10 @@ These items stand in ``signoff/pending`` at this revision.
    * - Item
      - State
    * - Period jitter (stretch)
-     - An estimate from .noise at 200 MHz, schematic ring with the extracted array as load, gives 3.24 ps at ff_hot
-       against 3 ps (2.59 ps at tt, 2.41 ps at ss_cold). It is not a transient noise result.
+     - An estimate from .noise of the ring, the weighting array and the limiter at their crossings, schematic ring,
+       bias and limiter with the extracted array, gives 5.47, 4.19 and 7.58 ps at tt, ss_cold and ff_hot at
+       200 MHz against 3 ps (CI run of commit c8ee6bd); the ring's own part is 2.59, 2.41 and 3.25 ps. It is not a
+       transient noise result.
    * - Ring tail headroom
      - At ss_cold, -20 C and ICTL = 200 uA the ring tails keep 0.16 V against the architecture's 0.25 V budget.
        The tuning row still holds 350.4 MHz there.
@@ -975,12 +976,13 @@ These items stand in ``signoff/pending`` at this revision.
      - With the ring driving the array, the sum carries -28.2 to -28.3 dBc of 3rd harmonic at the three corners
        against the architecture's -30 dBc budget. The phase rows hold (1.26 to 1.86 deg rms).
    * - CPU time of the benches
-     - ``rot`` takes 1139 to 1271 s of one thread against the architecture's 12 min, and ``wake``, ``fmax``,
-       ``power``, ``pd``, ``lstart`` at ss_cold and one of the model's 24 samples are over their budgets too
-       (CI run of commit d31df0c). This has no effect on the circuit.
+     - ``rot`` takes 1248 to 1449 s of one thread against the architecture's 12 min, and ``wake``, ``fmax``,
+       ``power``, ``pd``, ``lstart`` at ss_cold and two of the model's 24 samples are over their budgets too
+       (CI run of commit c8ee6bd). This has no effect on the circuit.
    * - CI time
-     - The whole sign-off takes about 36 min on 8 cores (2142 s in the CI run of commit d31df0c) against a 30 min
-       aim. This has no effect on the circuit.
+     - The whole sign-off takes about 44 min on 8 cores (2645 s in the CI run of commit c8ee6bd) against a 30 min
+       aim, and 13518 s of one thread (each run counted once) against a 7200 s budget, after three attempts to
+       bring it down. This has no effect on the circuit.
 
 Plots
 -----

@@ -40,7 +40,8 @@ First review of the plan
        rebuilt sum.
      - ``model_agreement`` (``rot``), ``rms_phase_error_model`` (``model``), ``tests/test_model.py``
      - ``signoff sim`` of ``model`` at tt: 1.40 deg rms against 1.49 deg on the transistors in the CI run of
-       b1af72b, and 0.07 to 0.25 deg below the transistors for seeds 1 to 5 (``doc/mismatch.rst``).
+       b1af72b, and 0.11 to 0.32 deg below the transistors for seeds 1 to 5 on the circuits of commit c8ee6bd
+       (``doc/mismatch.rst``).
    * - R3
      - At ss_cold the ring crosses at about 1.0 V, and a cascoded tail under a DC-coupled pair drops out.
      - risk
@@ -375,7 +376,8 @@ core and the delay-locked variant. Rows that a later issue takes name it; the de
      - ``rot`` at every corner; ``make rot-mismatch``
      - ``diophase.phase`` on the ``rot.dat`` of the CI run of commit 7750253: 49.71, 48.92 and 50.68 % at tt,
        ss_cold and ff_hot (codes 3, 20 and 29) against means of 49.83, 49.21 and 50.44 %. Within 47 to 53 %.
-       ``rot-mismatch`` not rerun.
+       ``make rot-mismatch`` on the circuits of commit c8ee6bd: 48.1 to 52.9 % over seeds 1 to 5
+       (``doc/mismatch.rst``).
    * - R26
      - The jitter estimate covered one ring stage at f_slow only.
      - measurement
@@ -405,7 +407,8 @@ core and the delay-locked variant. Rows that a later issue takes name it; the de
      - ``.ci/run`` prints the sum of its runs' one-thread seconds beside its wall time. The logic runs as an
        Icarus co-simulation where it only loads codes (R34, R36).
      - ``.ci/run``
-     - See ``doc/failures/ci_time.rst``. Open (``ci_cpu_budget``).
+     - ``.ci/run`` prints the sum, each run counted once. 13518 s in the CI run of commit c8ee6bd after three
+       recorded attempts (``doc/failures/ci_time.rst``). Open (``ci_cpu_budget``).
    * - R30
      - The datasheet had wrong sources and labels and lacked items an integrator needs.
      - measurement

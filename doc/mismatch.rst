@@ -2,15 +2,15 @@ Mismatch of the whole circuit
 =============================
 
 ``make rot-mismatch`` runs the 32-code transient of ``rot`` at tt for five fixed-seed mismatch samples
-(``studies/mismatch.toml``, seeds 1 to 5) and prints each sample's RMS and largest phase error, for the phase-domain
-model's mismatch sweep to be compared with. The study's configuration includes the project's, so the same command
-also runs the nominal transient at tt.
+(``studies/mismatch.toml``, seeds 1 to 5) and prints each sample's RMS and largest phase error and its duty cycle,
+for the phase-domain model's mismatch sweep to be compared with. The study's configuration includes the project's,
+so the same command also runs the nominal transient at tt.
 
-Run: ``make rot-mismatch JOBS=6`` on 2026-12-23, with the circuits of commit 7a678a6 (unchanged since) and the
-benches of the commit that adds this record (its reference mirror for IREF is the decks' 20 um one; its lamp, tune,
-wcell and pd changes do not touch ``rot``). Weighting array extracted (capacitance only), every other block on its schematic, the logic as
-the kit's cell transistors. Six transients ran side by side on the 8-core machine with one or two single benches
-beside them.
+Run: ``make rot-mismatch JOBS=6`` on 2026-12-24, on the circuits and benches of commit c8ee6bd. Weighting array
+extracted (capacitance only), every other block on its schematic, the logic as the kit's cell transistors. Six
+transients ran side by side on the 8-core machine with two single runs beside them. The nominal run printed the
+figures of the CI run of commit c8ee6bd to the last digit. The duty is the code farthest from 50 %, as the
+``duty_cycle`` row reads it, with the mean of every measured cycle beside it.
 
 .. list-table::
    :header-rows: 1
@@ -21,65 +21,74 @@ beside them.
      - RMS error (deg)
      - largest error (deg)
      - at code
-     - duty (%)
+     - duty, code farthest from 50 % (%)
+     - duty, mean (%)
    * - nominal
-     - 82.34
-     - 304.5
-     - 1.539
-     - 2.573
-     - 12
-     - 49.79
+     - 82.35
+     - 308.3
+     - 1.536
+     - 2.464
+     - 11
+     - 49.71 (code 3)
+     - 49.83
    * - seed 1
-     - 81.15
-     - 308.1
-     - 1.698
-     - 3.038
-     - 16
-     - 48.42
+     - 81.16
+     - 312.0
+     - 1.680
+     - 3.483
+     - 4
+     - 52.03 (code 13)
+     - 51.46
    * - seed 2
-     - 81.18
-     - 304.3
-     - 1.473
-     - 3.380
-     - 16
-     - 52.85
+     - 81.22
+     - 307.9
+     - 1.737
+     - 3.433
+     - 15
+     - 48.08 (code 18)
+     - 48.50
    * - seed 3
      - 76.45
-     - 309.0
-     - 1.608
-     - 2.857
-     - 11
-     - 50.54
-   * - seed 4
-     - 82.56
-     - 303.9
-     - 1.762
-     - 3.402
+     - 312.8
+     - 1.697
+     - 3.488
      - 16
-     - 50.24
+     - 48.67 (code 17)
+     - 49.19
+   * - seed 4
+     - 82.58
+     - 311.6
+     - 1.771
+     - 3.038
+     - 16
+     - 49.03 (code 8)
+     - 49.29
    * - seed 5
-     - 80.59
-     - 304.5
-     - 1.597
-     - 2.415
-     - 0
-     - 49.31
+     - 80.38
+     - 305.0
+     - 1.566
+     - 2.993
+     - 12
+     - 52.87 (code 18)
+     - 52.28
 
-Over the five samples the RMS error is 1.47 to 1.76 deg (sigma 0.11 deg) against the row's 3 deg, and the largest
-error 2.41 to 3.40 deg (sigma 0.41 deg) against half a step, 5.625 deg. The duty cycle spreads from 48.4 to 52.9 %,
-so seed 2 sits 0.15 % inside the stretch row's 53 %. Three of the five samples have their worst code at 16, the
-180 deg code where I alone drives the sum with its sign swapped; that points at the sign steering's mismatch, which
-was not looked into further. Five samples say nothing about the tails; the model's sweep is meant for that.
+Over the five samples the RMS error is 1.57 to 1.77 deg (sigma 0.08 deg) against the row's 3 deg, and the largest
+error 2.99 to 3.49 deg (sigma 0.25 deg) against half a step, 5.625 deg. The worst code's duty spreads from 48.1 to
+52.9 %, so seed 5 sits 0.13 % inside the stretch row's 53 %. Two of the five samples have their largest error at
+code 16, the 180 deg code where I alone drives the sum with its sign swapped, as three did on the circuits of commit
+7a678a6 (the record before this one, whose samples read 1.47 to 1.76 deg RMS and 2.41 to 3.40 deg largest); that
+points at the sign steering's mismatch, which was not looked into further. Five samples say nothing about the
+tails; the model's sweep is meant for that.
 
-Each transient took 1601 to 1693 s of one thread and each whole run (with its three control-current searches)
-1777 to 1928 s, side by side with the others.
+Each transient took 1289 to 1391 s and each whole run (with its control-current search and the model's block run)
+1379 to 1475 s, side by side with the others.
 
 The model against the transistors
 ----------------------------------
 
-The ``model`` bench runs the phase-domain model for the same seeds at tt, so the two can be compared sample by
-sample. The model figures below come from one ``signoff sim`` of ``model`` at tt on 2026-12-23 (extracted array, the
-other blocks on their schematics, no logic in the block run), the transistor figures from the table above.
+``rot`` runs the phase-domain model at the end of each run, from block runs of the same sample at the same control
+current, so the two are compared sample by sample. The ``model`` bench's samples 1 to 5 at tt in the CI run of commit
+c8ee6bd printed the same model figures.
 
 .. list-table::
    :header-rows: 1
@@ -89,33 +98,34 @@ other blocks on their schematics, no logic in the block run), the transistor fig
      - transistor RMS error (deg)
      - transistors minus model (deg)
    * - nominal
-     - 1.403
-     - 1.539
-     - 0.136
+     - 1.394
+     - 1.536
+     - 0.142
    * - seed 1
-     - 1.466
-     - 1.698
-     - 0.232
+     - 1.479
+     - 1.680
+     - 0.201
    * - seed 2
-     - 1.404
-     - 1.473
-     - 0.069
+     - 1.416
+     - 1.737
+     - 0.321
    * - seed 3
-     - 1.523
-     - 1.608
-     - 0.085
+     - 1.477
+     - 1.697
+     - 0.220
    * - seed 4
-     - 1.557
-     - 1.762
-     - 0.205
+     - 1.665
+     - 1.771
+     - 0.106
    * - seed 5
-     - 1.345
-     - 1.597
-     - 0.252
+     - 1.356
+     - 1.566
+     - 0.210
 
-The model reads 0.07 to 0.25 deg below the transistors at every seed, and it orders the samples only loosely
-(seed 4 is the worst in both, seed 5 the best in the model and the second best in the transistors). Seeds 6 to 8 of the
-model gave 1.358, 1.362 and 1.484 deg, and the eight samples a mean plus three sigma of 1.681 deg. The gap is
-within the 1 deg of ``model_agreement``. The model leaves out the limiter's AM-PM over the codes and the cells'
-interaction through the shared load, and its block run at a 25 ps step instead of 100 ps read 0.11 deg higher at
-tt (nominal), closer to the transistors.
+The model reads 0.11 to 0.32 deg below the transistors at every seed, and it orders the samples only loosely (seed
+4 is the worst in both, seed 5 the best in the model and in the transistors, seed 2 the second best in the model and
+the second worst in the transistors). Seeds 6 to 8 of the model gave 1.340, 1.360 and 1.447 deg, and the eight
+samples a mean plus three sigma of 1.758 deg (CI run of commit c8ee6bd). The gap is within the 1 deg of
+``model_agreement``. The model leaves out the limiter's AM-PM over the codes and the cells' interaction through the
+shared load, and its block run at a 25 ps step instead of 100 ps read 0.11 deg higher at tt (nominal), closer to the
+transistors (a run on the circuits of commit 7a678a6, not repeated here).

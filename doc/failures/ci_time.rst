@@ -156,3 +156,53 @@ it is unchanged. Its hold and first-pulse figures are those of the CI of 7750253
 median now spans the hold's run only (0.9966, 0.9948 and 0.9991 against 1.0008, 0.9948 and 0.9995). The budget of
 7200 s stays unmet after this attempt and stands in ``signoff/pending`` (``ci_cpu_budget``).
 
+
+The seventh attempt, the third against the 7200 s budget, looked for work that no row needs outside the logic's
+transistors, and measured each candidate against the run it would replace before taking it. Only the first item
+below was taken.
+
+- Counting. A planted fault's own run folder holds the folders of its runs, so its span from first to last file is
+  their wall time, and ``.ci/run`` counted those runs a second time: 319 s of the 13837 s that the CI of commit
+  c8ee6bd printed (13518 s counted once). ``.ci/run`` now leaves out a folder that holds other run folders. This
+  corrects the measure; it saves no work.
+- The decoders out of ``quad``. With the array's gate lines held at the decoders' levels by sources, as in the
+  search's ring run, one ``quad`` sample took 16 s against 45 s (``signoff sim`` of ``quad`` at tt, 2026-12-24,
+  against the CI of c8ee6bd). But at tt with nominal devices the I tap's phase moved from 100.03 to 100.31 deg, the
+  Q tap's from 190.72 to 191.35 deg and the quadrature error from 0.692 to 1.042 deg. Over the 24 samples each
+  sample's ring frequency stayed within 0.05 % of its run with the decoders, so the ring's mismatch draws were the
+  same, but the quadrature error moved by -1.75 to +2.41 deg (mean +0.78), its sigma grew from 0.82 to 1.55 deg and
+  the three-sigma figure reached 5.80 deg against the row's 4. The decoders' output stages thus take part in the
+  array's phase at the sign-off's precision; whether through their drive impedance on the gate lines or through the
+  mismatch draws of the devices after the ring was not isolated. ``quad`` keeps its decoders, and ``lamp``, whose
+  gate lines the decoders also hold, was not tried without them.
+- Simulator tolerances in the 32-code transient at tt. The deck of the CI of c8ee6bd was rerun by hand with one
+  option changed, several runs side by side, and each run's phases compared with the transistor run at 10 ps of the
+  events study (``doc/events.rst``). The sign-off's own settings (trapezoidal, reltol 1e-3, trtol 3) reproduced the
+  CI's waveform exactly in 1332 s of user time, within 0.765 deg of the 10 ps run at every code (0.208 deg on
+  average, 0.204 deg RMS about that). Gear integration was slower (659 ns simulated when the sign-off's settings had
+  reached 903 ns) and was stopped, as was gear with reltol 2e-3, which kept the sign-off's pace. reltol 2e-3 took
+  974 s, 27 % less, but moved the codes by 1.99 deg on average and up to 3.38 deg from the 10 ps run, with 0.371 deg
+  RMS about the mean. reltol 2e-3 with trtol 1.5, and 5e-3 with 0.6, which keep trtol times reltol and so the
+  truncation error allowed, took as many time points (27440 and 27468 against 27473) and as long (1394 and 1349 s of
+  user time, with more runs beside them) and lay within 0.733 and 0.596 deg of the 10 ps run: no saving.
+- Shorter code steps in the 32-code transient. Recomputed from the ``rot.dat`` of the CI of c8ee6bd, a window one
+  cycle earlier, the sixth to ninth of a code's ten cycles in place of the seventh to tenth, moves a code by up to
+  0.35, 0.33 and 0.45 deg at tt, ss_cold and ff_hot, and the sixth cycle's output edge still lies 0.23 and 0.52 deg
+  early on average at tt and ff_hot. A code keeps its ten cycles.
+- The search's ring run waits 200 ns after release before it counts ten cycles. Counted from 150 ns, the frequency
+  read 0.023, 0.045 and 0.004 % low at tt, ss_cold and ff_hot (the bias's slow tail; one run a corner of the
+  search's last deck of the CI of c8ee6bd, to 460 ns). That would move every bench's control current, and so its
+  figures, to save at most 15 % of the ring runs' 1151 s; not taken.
+
+Not tried: a logic with fewer flops, for example a weight register that holds the five code bits instead of the ten
+weight bits, about 130 of the 1982 transistors of a whole-circuit run, because it changes the circuit that the rows
+judge and lets the decoder's glitches reach the array.
+
+Counted once, the CI run of commit c8ee6bd, whose circuits and benches this attempt leaves as they were, spent 13518
+s of one thread: ``rot`` 4028 s, ``fmax`` 2622 s, ``model``'s 27 runs (a search and a block run each) 2051 s,
+``wake`` 1345 s, ``quad`` 1048 s, the planted faults' runs 503 s, ``power`` 413 s, ``lstart`` 379 s, ``lamp`` 290 s
+and the rest 839 s. The budget of 7200 s therefore stays unmet after three recorded attempts against it. What
+remains of the cost is the whole-circuit transients with the logic's 1551 kit-cell transistors, which rows judge or
+which the events study could not replace within 0.1 deg (``rot``, ``fmax``, ``wake``, ``power``, ``lstart``,
+``pd``), the model's block runs, whose decoders one planted fault needs, and ``quad``'s 24 samples. It stands in
+``signoff/pending`` (``ci_cpu_budget``) with its best figure.

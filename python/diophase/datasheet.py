@@ -25,14 +25,18 @@ SOURCES = {
     "quad": "analog chain, extracted array, other blocks schematic",
     "wcell": "I cell driven by a sine shaped like stage 0, schematic bias, extracted array",
     "warray": "extracted array alone",
-    "jitter": "estimate from .noise, schematic ring, extracted array as load",
+    "jitter": "estimate from .noise of the schematic ring, the extracted array and the schematic limiter",
     "lloop": "schematic limiter",
     "lamp": "schematic limiter behind the extracted array",
     "model": "model, from block runs of the extracted array and schematic blocks",
     "logic": "RTL and mapped netlist in Icarus",
     "flow": "routed logic, OpenSTA",
 }
-FIGURE_SOURCES = {"rot.model_diff_deg": "model against the whole circuit at the same control current"}
+FIGURE_SOURCES = {
+    "rot.model_diff_deg": "model against the whole circuit at the same control current",
+    "fmax.cycles_lost": "whole circuit, extracted array, other blocks schematic, logic as events at tt and ff_hot "
+                        "and as kit cells at ss_cold",
+}
 
 # the flow times the routed logic at the slow and fast Liberty corners, in a column of their own
 LIBERTY_BENCHES = ("flow",)

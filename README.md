@@ -66,15 +66,16 @@ successive falling-edge samples that agree. A high phase in progress can be cut 
 ## Results
 
 The weighting array is drawn and simulated from its extraction (capacitance only). Every other block is on its
-schematic, and the logic runs as the kit's cell transistors in every whole-circuit bench. The model rows come from
-the Verilog-A model, whose parameters come from transistor block runs at the same corner; the flow rows from the
-logic routed by OpenROAD with its own extraction. Corners are the specification's: tt (1.8 V, 27 C), ss_cold (1.62 V,
+schematic, and the logic runs as the kit's cell transistors in every whole-circuit bench but the code changes of
+`fmax` at tt and ff_hot. The model rows come from the Verilog-A model, whose parameters come from transistor block
+runs at the same corner; the flow rows from the logic routed by OpenROAD with its own extraction. Corners are the specification's: tt (1.8 V, 27 C), ss_cold (1.62 V,
 -20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Every figure below comes from one run, the `signoff run`
-of `.ci/run` on a clean clone of commit d31df0c with an empty HOME, on the quiet 8-core machine, one ngspice thread a
+of `.ci/run` on a clean clone of commit c8ee6bd with an empty HOME, on the quiet 8-core machine, one ngspice thread a
 run (2026-12-24). It ended SIGNOFF PASS on `diophase.toml` (24 of 24 rows, its three planted faults caught) and on
-`dp_warray.toml` (its planted fault caught by LVS), with exit 0 after 2142 s. The datasheet's table of
-characteristics (`doc/characteristics.rst`) is generated from the CI run of commit 7750253, on the same circuits and
-benches.
+`dp_warray.toml` (its planted fault caught by LVS), with exit 0 after 2645 s. The datasheet's table of
+characteristics (`doc/characteristics.rst`) and its plots are generated from the same run. In that run `fmax` ran its
+code changes with the logic as events at tt and ff_hot (`doc/events.rst`); every other whole-circuit figure, and
+`fmax`'s hold and first pulse, come from the logic as kit-cell transistors.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -82,7 +83,7 @@ benches.
 | tuning_high (lowest of -20 and 85 C) | >= 300 MHz | 475.0 | 350.4 | 644.5 | tune |
 | rms_phase_error | <= 3 deg | 1.54 | 1.86 | 1.26 | rot |
 | function_typical, function_corners (largest error) | <= 5.625 deg | 2.46 | 2.82 | 2.16 | rot |
-| duty_cycle (stretch) | 47 to 53 % | 49.8 | 49.2 | 50.4 | rot |
+| duty_cycle (stretch, the code farthest from 50 %) | 47 to 53 % | 49.71 | 48.92 | 50.68 | rot |
 | rms_phase_error_model (model) | <= 3 deg | 1.39 | 1.43 | 1.41 | model |
 | model_agreement (model minus transistors, magnitude) | <= 1 deg | 0.14 | 0.43 | 0.15 | rot |
 | rms_phase_error_mismatch (stretch, model, mean -+ 3 sigma of 8 samples) | <= 3 deg | 1.13 to 1.76 | 0.96 to 2.04 | 1.31 to 1.52 | model |
@@ -96,9 +97,9 @@ benches.
 | limiter_am_pm (own row, +-4 % of the sum's amplitude) | <= 0.27 deg | 0.102 | 0.226 | 0.016 | lamp |
 | code_change_cycles_lost (own row, 300 MHz) | 0 | 0 | 0 | 0 | fmax |
 | top_frequency_pulses | 0 | 0 | 0 | 0 | fmax |
-| top_frequency_first_pulse | >= 0.9 | 1.001 | 0.995 | 1.000 | fmax |
+| top_frequency_first_pulse | >= 0.9 | 0.997 | 0.995 | 0.999 | fmax |
 | top_frequency_hold (I-tap cycles, release to RDY) | >= 64 | 81 | 82 | 77 | fmax |
-| period_jitter (stretch, an estimate from .noise at 200 MHz) | <= 3 ps | 2.59 | 2.41 | **3.24** | jitter |
+| period_jitter (stretch, an estimate from .noise of ring, array and limiter, at 200 MHz) | <= 3 ps | **5.47** | **4.19** | **7.58** | jitter |
 | logic_bench, logic_reset (RTL and mapped netlist) | 0 | 0, 0 | | | logic |
 | flow_violations, flow_setup_slack, flow_hold_slack (slow and fast Liberty corners) | 0, >= 0, >= 0 | 0, 0.201 ns, 0.136 ns | | | flow |
 
@@ -113,17 +114,17 @@ Figures printed beside the rows, from the same run:
 | ring tail Vds at 200 uA, -20 C (budget >= 0.25 V) | 0.33 V | **0.16 V** | 0.54 V | tune |
 | ring start after release | 1.18 ns | 1.82 ns | 0.81 ns | wake |
 | bias line VBN_W settled after release | 70.8 ns | 78.4 ns | 62.7 ns | wake |
-| sums' common-mode step at a code change | 2.8 mV | 7.1 mV | 1.4 mV | fmax |
-| phase settled within 1 deg after a code change, slowest change | 38.5 ns | not told (113.2 ns for 20 to 4) | not told (37.8 ns for 4 to 20) | fmax |
+| sums' common-mode step at a code change | 3.35 mV | 7.10 mV | 1.45 mV | fmax |
+| phase settled within 1 deg after a code change, slowest change | 38.7 ns | not told | 35.4 ns | fmax |
 | stage 0's amplitude a side at f_op, code 0 | 276 mV | 379 mV | 204 mV | lamp |
 | ICTL for 250 MHz | 82.4 uA | 122.3 uA | 57.6 uA | rot |
 | I-tap frequency over the 24 quad samples at 82.35 uA | 239.7 to 264.9 MHz, sigma 2.6 % | | | quad |
 
 At ss_cold the output edges after the changes from 4 to 12 and from 4 to 20 scatter by up to 1.02 deg about a
-steady phase, and at ff_hot the phase still drifted by 0.31 and 0.34 deg over the last half of the holds after the
-changes from 0 to 4 and from 20 to 4, so `fmax` could not tell settling within 1 deg at those corners. In the CI of
-8cfd3df, on the unmerged array netlist, every change settled (slowest 116.6 ns at ss_cold), which points to the
-transient's step control and not to the circuit.
+steady phase, so `fmax` could not tell settling within 1 deg there. At tt and ff_hot the code changes now run with
+the logic as events, whose edges scatter by at most 0.07 deg after a change, and every change settled. In the CI of
+8cfd3df, on the unmerged array netlist, every change settled at every corner (slowest 116.6 ns at ss_cold), which
+points to the transient's step control and not to the circuit.
 
 The phase error against code at the three corners is plotted in `doc/plots/rot_error_corners.png`, and the wake-up
 at tt in `doc/plots/wake_tt.png`, both made by `make plots` from this run.
@@ -131,31 +132,32 @@ at tt in `doc/plots/wake_tt.png`, both made by `make plots` from this run.
 Earlier CI runs show how far a figure moves when nothing in the circuit should move it: the CI run of commit 645a6be,
 whose circuits and benches differ from those of b1af72b only in how the command benches write IREF's value, moved the
 32-code figures by up to 0.05 deg rms and 0.2 deg worst and the ss_cold settling times by about 25 %. Between the CI
-of 8cfd3df and this one, whose netlists differ only in the array's merged fingers and in the search's ring run
-without the decoders, the rms figures moved from 1.543, 1.809 and 1.229 deg to 1.536, 1.857 and 1.260 deg and the
+of 8cfd3df and that of d31df0c, whose 32-code figures this run repeats and whose netlists differ from those of
+8cfd3df only in the array's merged fingers and in the search's ring run without the decoders, the rms figures moved from 1.543, 1.809 and 1.229 deg to 1.536, 1.857 and 1.260 deg and the
 worst errors from 2.31, 2.72 and 2.02 deg to 2.46, 2.82 and 2.16 deg. Read the figures with that spread.
 
-Since that run three figures have changed their definition or their parts. `duty_pct` is now the duty of the code
-farthest from 50 %, with the mean beside it: 49.71, 48.92 and 50.68 % at tt, ss_cold and ff_hot (codes 3, 20 and 29),
-recomputed from the `rot.dat` of the CI run of commit 7750253, whose means are the table's. The jitter estimate now
-adds the array's and the limiter's noise at their crossings to the ring's, at f_slow and f_op, and reads 5.47, 4.19
-and 7.58 ps in one `signoff sim` of `jitter` at each corner on this revision, so the stretch row is missed at every
-corner. `fmax` prints the shortest OUT high and low time after each code change, and at tt and ff_hot runs its code
-changes with the logic as events in a transient of their own (`doc/events.rst`).
+Against the CI of d31df0c, which the table gave before, three figures changed their definition or their parts and
+moved: `duty_pct` is now the duty of the code farthest from 50 % (codes 3, 20 and 29), with the mean of every
+measured cycle beside it (49.83, 49.21 and 50.44 %); the jitter estimate adds the array's and the limiter's noise at
+their crossings to the ring's (2.59, 2.41 and 3.24 ps for the ring alone then), at f_slow and f_op, so the stretch
+row is missed at every corner; and `top_frequency_first_pulse` takes its median over the hold's run only. Every
+other row's figure is that of the CI of d31df0c to the table's digits. Beside the rows, the sums' common-mode step
+and the settling after a code change at tt and ff_hot moved with the logic as events in `fmax`'s change run (2.8 and
+1.4 mV, 38.5 ns and not told, before).
 
 The phase rows at ss_cold, which the first cut missed (3.93 deg rms, 8.36 deg worst), are met after two repairs:
 the dump split across both sums, so a code change no longer moves the sums' common mode, and a limiter whose delay
 no longer follows its input's amplitude. Five fixed-seed mismatch samples of the 32-code transient at tt
-(`make rot-mismatch`, `doc/mismatch.rst`, circuits of commit 7a678a6) gave 1.47 to 1.76 deg rms and 2.41 to 3.40 deg
-worst, and duty cycles of 48.4 to 52.9 %. The datasheet compares them with the model's samples.
+(`make rot-mismatch`, `doc/mismatch.rst`, circuits of commit c8ee6bd) gave 1.57 to 1.77 deg rms and 2.99 to 3.49 deg
+worst, and worst-code duty cycles of 48.1 to 52.9 %. The datasheet compares them with the model's samples.
 
 The weighting cell's phase turn grew from about 0.4 to about 1.2 deg with the split dump, because every unit now
 sits on the sums and the units shared between the two sums load them more at low codes. At the crossing with high R
 and C it reaches 2.01 deg (`doc/crossings.rst`). The ring tail headroom at ss_cold and the sum's third harmonic with
-the ring's drive miss the architecture's budgets but not a row. The CI took 36 min, and 33 min in a second run of
-the same netlists, against the architecture's 30 min. The 32-code transient, the wake-up and the other
-whole-circuit benches are over their CPU budgets (`doc/failures/ci_time.rst`). These stand in `signoff/pending` with
-the other open items.
+the ring's drive miss the architecture's budgets but not a row. The CI took 44 min (2645 s in the CI of c8ee6bd)
+against the architecture's 30 min, and its runs 13518 s of one thread, each counted once, against the 7200 s budget
+after three recorded attempts. The 32-code transient, the wake-up and the other whole-circuit benches are over their
+CPU budgets (`doc/failures/ci_time.rst`). These stand in `signoff/pending` with the other open items.
 
 ## Verification
 
