@@ -13,7 +13,9 @@ Model
 ``make logic`` compiles ``build/dp_ctrl.v``, the netlist mapped on sky130_fd_sc_hd, with the kit's functional cell
 models into an Icarus image behind a wrapper of scalar ports (``benches/lib/dp_ctrl_events.sv``), and
 ``scripts/ctrl_events.tcl`` writes the subcircuit ``dp_ctrl_events`` for three Liberty corners from the Liberty
-files. ngspice runs the image through ``d_cosim``.
+files. ngspice runs the image through ``d_cosim``. ngspice lowercases the strings of a model line, so the
+subcircuit names the image by its file name alone and each run copies it into its own folder: with an absolute path,
+a CI run in a clone under ``/tmp/tmp.`` and capitals found no image, and ``fmax`` failed at tt and ff_hot.
 
 .. list-table::
    :header-rows: 1

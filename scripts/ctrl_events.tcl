@@ -209,7 +209,14 @@ lappend lines "adrive \[[join $digital_out]\] \[[join $outputs]\] events_drive"
 lappend lines ".model events_threshold hyst(in_low={vdd/2-1m} in_high={vdd/2+1m} hyst={vdd/10} out_lower_limit=0\
     out_upper_limit=1 fraction=false input_domain=1m)"
 lappend lines ".model events_sample adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)"
-lappend lines ".model events_logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file normalize $vvp_path]\"\]\
+# ngspice lowercases the strings of a model line, so an absolute path with capitals (a clone under mktemp's
+# /tmp/tmp.AbC) names no file. The image goes by its lowercase file name, and bench::logic_events copies it into
+# the run folder, where ngspice runs.
+set vvp_name [file tail $vvp_path]
+if {$vvp_name ne [string tolower $vvp_name]} {
+    fail "the Icarus image's file name $vvp_name has capitals, which ngspice's lowercased deck would lose"
+}
+lappend lines ".model events_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp_name\"\]\
     delay=[format %.4g $delay]"
 lappend lines ".model events_drive dac_bridge(out_low=0 out_high={vdd} t_rise=[format %.4g $rise]\
     t_fall=[format %.4g $fall])"

@@ -240,9 +240,15 @@ proc bench::logic_events {} {
         fail "no Liberty corner is set for the co-simulated logic at process $process"
     }
     set path [file join $root build events dp_ctrl_events_[dict get $liberty_corner $process].spice]
-    if {![file exists $path]} {
-        fail "the co-simulated logic $path is missing: run make logic"
+    set image [file join $root build dp_ctrl_events.vvp]
+    foreach needed [list $path $image] {
+        if {![file exists $needed]} {
+            fail "the co-simulated logic's $needed is missing: run make logic"
+        }
     }
+    # The subcircuit names the Icarus image by its file name alone, since ngspice lowercases the paths in a model
+    # line, and ngspice runs in the run folder.
+    file copy -force $image [dir]
     return [join [list ".include $path" \
         ".subckt dp_top_events VDD VSS ICTL IREF PD PH4 PH3 PH2 PH1 PH0 OUT RDY" \
         "xcore VDD VSS ICTL IREF PD EN SI MI3 MI2 MI1 MI0 SQ MQ3 MQ2 MQ1 MQ0 CLK_INT OUT dp_core" \
