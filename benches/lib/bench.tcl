@@ -247,8 +247,11 @@ proc bench::logic_events {} {
         }
     }
     # The subcircuit names the Icarus image by its file name alone, since ngspice lowercases the paths in a model
-    # line, and ngspice runs in the run folder.
-    file copy -force $image [dir]
+    # line, and ngspice runs in the run folder. The copy takes the time of its copying, so that the folder's span,
+    # which .ci/run counts as the run's time, does not start at the image's build.
+    set copy [file join [dir] [file tail $image]]
+    file copy -force $image $copy
+    file mtime $copy [clock seconds]
     return [join [list ".include $path" \
         ".subckt dp_top_events VDD VSS ICTL IREF PD PH4 PH3 PH2 PH1 PH0 OUT RDY" \
         "xcore VDD VSS ICTL IREF PD EN SI MI3 MI2 MI1 MI0 SQ MQ3 MQ2 MQ1 MQ0 CLK_INT OUT dp_core" \
